@@ -1,0 +1,62 @@
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typical slow slow_cold fast fast_hot
+PYTHON := python3
+
+.PHONY: test unit signoff typical stage-table crossings arming hold-leak pump-mismatch power timed
+
+# Unit tests of the measurement scripts, then every configuration whole.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The whole core at typical, every figure printed.
+typical:
+	$(SIGNOFF) sim signoff/bertap.toml loop --corner typical
+
+# Stage delay against VCTRL at each corner, the table that the lock-time budget uses.
+stage-table:
+	mkdir -p build/stage
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/bertap.toml stage --corner $$corner > build/stage/$$corner.txt || exit 1; \
+	done
+	grep -H "line_ps" build/stage/*.txt
+
+# Each block's shortest bench at the crossings of transistor, passive and supply corners.
+CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ff_cold_passives_high
+crossings:
+	for bench in ring stage pfd lockctl cp ctrl_reset; do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || exit 1; \
+	done
+
+# Wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods at typical.
+ARMING_VCTRL := 1.15 0.905 0.87 0.825
+arming:
+	for volts in $(ARMING_VCTRL); do \
+	  $(SIGNOFF) sim signoff/bertap.toml arming --corner typical --at vstart=$$volts --out build/arming/$$volts || exit 1; \
+	done
+
+# Wake after 5 us gated with 0.4 nA and 2 nA of bench leakage on VCTRL.
+hold-leak:
+	for amps in 0.4n 2n; do \
+	  $(SIGNOFF) sim signoff/bertap.toml loop --corner slow,fast_hot -j 2 --at leak=$$amps --out build/hold_leak/$$amps || exit 1; \
+	done
+
+# Up minus down pump current over 20 mismatch samples at the typical corner.
+pump-mismatch:
+	$(SIGNOFF) sim signoff/bertap.toml pump_mismatch --corner typical --samples 20 --out build/pump_mismatch
+
+# Each block's share of the running power at typical.
+power:
+	$(SIGNOFF) sim signoff/bertap.toml power --corner typical --out build/power
+
+# CPU time of one loop run at typical.
+timed:
+	mkdir -p build/timed
+	/usr/bin/time -v $(SIGNOFF) sim signoff/bertap.toml loop --corner typical --out build/timed/run 2> build/timed/time.txt
+	grep -E "User time|Elapsed" build/timed/time.txt

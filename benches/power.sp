@@ -1,0 +1,96 @@
+bertap power: the core wired as in bertap.spice with one supply for each block, locked at the corner
+.include ../circuits/bertap_ring.spice
+.include ../circuits/bertap_isobuf.spice
+.include ../circuits/bertap_dline.spice
+.include ../circuits/bertap_pfd.spice
+.include ../circuits/bertap_lockctl.spice
+.include ../circuits/bertap_cp.spice
+.include ../circuits/bertap_ctrl.spice
+
+.param enable_on=2n reset_off=52n stop=450n
+
+* SUPPLIES
+vsupply_ring vdd_ring 0 {vdd}
+vsupply_isobuf vdd_isobuf 0 {vdd}
+vsupply_line vdd_line 0 {vdd}
+vsupply_pfd vdd_pfd 0 {vdd}
+vsupply_lockctl vdd_lockctl 0 {vdd}
+vsupply_cp vdd_cp 0 {vdd}
+vsupply_ctrl vdd_ctrl 0 {vdd}
+venable enable_source 0 pwl(0 0 {enable_on} 0 {enable_on+100p} {vdd})
+renable enable_source en 1k
+vreset reset_source 0 pwl(0 {vdd} {reset_off} {vdd} {reset_off+100p} 0)
+rreset reset_source rst 1k
+
+* CORE, WIRED AS THE TOP
+xring en ring vdd_ring 0 bertap_ring
+xisobuf ring line_in vdd_isobuf 0 bertap_isobuf
+xline line_in vctrl clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 clk14 clk15
++ tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 ref mid fb vdd_line 0 bertap_dline
+xpfd ref fb arm up upb dn dnb vdd_pfd 0 bertap_pfd
+xlockctl en rst ref mid up dn arm cpen boost rstc vdd_lockctl 0 bertap_lockctl
+xcp up upb dn dnb cpen boost vctrl hold hold vdd_cp 0 bertap_cp
+xctrl vctrl rstc hold vdd_ctrl 0 bertap_ctrl
+Cwire_ring ring 0 2f
+Cwire_line_in line_in 0 5f
+Cwire_ref ref 0 5f
+Cwire_fb fb 0 5f
+Cwire_mid mid 0 5f
+Cwire_up up 0 3f
+Cwire_upb upb 0 3f
+Cwire_dn dn 0 3f
+Cwire_dnb dnb 0 3f
+Cwire_arm arm 0 3f
+Cwire_cpen cpen 0 3f
+Cwire_boost boost 0 3f
+Cwire_rstc rstc 0 5f
+Cwire_vctrl vctrl 0 20f
+Cwire_hold hold 0 10f
+
+* SAMPLERS AND TEST-LOGIC INPUTS
+Xload0 clk0 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload1 clk1 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload2 clk2 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload3 clk3 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload4 clk4 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload5 clk5 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload6 clk6 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload7 clk7 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload8 clk8 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload9 clk9 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload10 clk10 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload11 clk11 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload12 clk12 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload13 clk13 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload14 clk14 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Xload15 clk15 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+Ctest0 tst0 0 1.68f
+Ctest1 tst1 0 1.68f
+Ctest2 tst2 0 1.68f
+Ctest3 tst3 0 1.68f
+Ctest4 tst4 0 1.68f
+Ctest5 tst5 0 1.68f
+Ctest6 tst6 0 1.68f
+Ctest7 tst7 0 1.68f
+Ctest8 tst8 0 1.68f
+Ctest9 tst9 0 1.68f
+Ctest10 tst10 0 1.68f
+Ctest11 tst11 0 1.68f
+Ctest12 tst12 0 1.68f
+Ctest13 tst13 0 1.68f
+Ctest14 tst14 0 1.68f
+Ctest15 tst15 0 1.68f
+
+.ic v(vctrl)=0
+.save i(vsupply_ring) i(vsupply_isobuf) i(vsupply_line) i(vsupply_pfd) i(vsupply_lockctl) i(vsupply_cp) i(vsupply_ctrl)
+.options klu
+.tran 2p {stop} 0 20p
+.meas tran ring_mw avg par('-i(vsupply_ring)*vdd*1000') from={stop-200n} to={stop}
+.meas tran isobuf_mw avg par('-i(vsupply_isobuf)*vdd*1000') from={stop-200n} to={stop}
+.meas tran line_mw avg par('-i(vsupply_line)*vdd*1000') from={stop-200n} to={stop}
+.meas tran pfd_mw avg par('-i(vsupply_pfd)*vdd*1000') from={stop-200n} to={stop}
+.meas tran lockctl_mw avg par('-i(vsupply_lockctl)*vdd*1000') from={stop-200n} to={stop}
+.meas tran cp_mw avg par('-i(vsupply_cp)*vdd*1000') from={stop-200n} to={stop}
+.meas tran ctrl_mw avg par('-i(vsupply_ctrl)*vdd*1000') from={stop-200n} to={stop}
+.meas tran total_mw param='ring_mw+isobuf_mw+line_mw+pfd_mw+lockctl_mw+cp_mw+ctrl_mw'
+.end

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and who worked concrete
+cases through it. A second review of the plan, also by reading, raised five more cases (S1 to S5).
+Each case that held is below with its fix and the test or run that covers it. The results of
+those runs are in the README and in the make targets' output folders under ``build/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Plain inverters slow about twice from typical to slow_cold, so a ring centred at 525 MHz
+       falls to 250 to 300 MHz and the spread exceeds what 300 to 800 MHz allows.
+     - serious
+     - About 60% of each ring stage is a ``res_high_po`` into MIM RC, and the ring is centred
+       near 510 MHz.
+     - ``ring_freq_typ`` and ``ring_freq`` at five corners; ``make crossings`` and the
+       ``crossings`` configuration at three crossings.
+   * - R2
+     - TD0 drove both its sampler and REF, so clk0out came 8 to 20 ps late and the half-period
+       row failed at slow.
+     - serious
+     - Every tap driver has a separate loop output, sized as its main output. REF, MID and FB
+       come from TD0, TD8 and TD16 and each sees two standard input gates. The main outputs
+       carry only their samplers.
+     - ``half_period`` and ``spacing`` from ``loop`` at five corners.
+   * - R3
+     - A PFD released just after a clk0 edge pairs FB(n) with clk0(n+2) when the line is longer
+       than T, and the loop settles at two periods.
+     - serious
+     - The PFD is released on the MID edge that follows the counted REF edge, which pairs
+       correctly for any line delay below 2T.
+     - ``make arming`` (wakes armed from 0.6, 0.9, 1.1 and 1.4 periods, judged on the locked
+       line delay); ``no_harmonic`` at five corners.
+   * - R4
+     - A pump pulse is never wider than T - D, so a 1 V travel takes 200 to 315 ns with the
+       nominal pump alone.
+     - serious
+     - A boost of three nominal units after a cold start, which ends at the first comparison
+       whose DN lead is below an inverter-chain delay (about 0.12 T).
+     - ``lock_time`` at five corners; ``make stage-table`` for the line delay against VCTRL.
+   * - R5
+     - A droop of a few mV during the gated interval moves spacing 15 by 40% to 125% of T/16
+       at wake.
+     - serious
+     - Every switch on VCTRL has its inner node held at VCTRL by the pump buffer while gated,
+       and the loop re-arms one REF edge after wake.
+     - ``wake`` at five corners; ``make hold-leak`` (0.4 nA and 2 nA on VCTRL at slow and
+       fast_hot, spacing 15 reported on its own as ``wake_spacing15_err_pct``).
+   * - R6
+     - A reset PMOS sized for leakage needs 1.5 us to charge 2 pF, so a short RST leaves the
+       loop to settle at a multiple of T.
+     - moderate
+     - RST is held for 50 ns and the reset T-switch settles 2 pF within 20 mV of VDD in that
+       time at slow_cold.
+     - ``loop`` starts from VCTRL at 0 V at every corner; ``ctrl_reset`` bench.
+   * - R7
+     - Pump mismatch times the reset width put 4.9% of T/16 into spacing 15, and the stage
+       budget left out the pull-ups and tap drivers.
+     - serious
+     - Pump mirrors of 16 um2 (sink) and 86 um2 (source), tap-driver inputs at least 1 um wide,
+       starving devices at 1.4 um2.
+     - ``mismatch_spacing_00`` to ``_15`` (20 samples); ``make pump-mismatch``.
+   * - R8
+     - A starving device split about the array centre puts 2 to 88 um of wire on each
+       starving drain, so stages differ by tens of percent after extraction.
+     - serious
+     - Adjacent stages drawn as common-centroid quads in identical abutted cells.
+     - Not built yet: the drawn core is on the pending list.
+   * - R9
+     - The two inputs of ``sky130_fd_sc_hd__xor2_1`` differ by tens of picoseconds, so an XOR of
+       two taps reads the mean spacing short.
+     - moderate
+     - Sample the taps with matched flip-flops and XOR the samples.
+     - Not built yet: the test logic is on the pending list.
+   * - R10
+     - In an RTL bench both clocks lie on the time grid, so the sampling phase steps by a fixed
+       amount and a coherent tester period reads 0 or 65536.
+     - moderate
+     - A tester period of m T plus one time unit, and the coherent case run on its own.
+     - Not built yet: the test logic is on the pending list.
+   * - R11
+     - Without TMAX ngspice steps at TSTEP, so a 5 us gated interval takes millions of steps.
+     - moderate
+     - The loop bench runs as three transients that hand their node voltages on. Lock and wake
+       take a 50 ps TMAX with a tight truncation error. The gated interval takes 1 ns, since
+       nothing switches in it.
+     - ``make timed``; run times in the README.
+   * - R12
+     - The line is nearer 2.4 mW than 1.9 mW, so the total approaches the 4 mW limit.
+     - moderate
+     - Every block is measured against its budget line.
+     - ``power_typ``; ``make power`` prints each block's share.
+   * - S1
+     - With slow cold transistors and low passives the ring speeds up while the line does not,
+       so the shortest line delay can exceed one period and the loop never locks.
+     - serious
+     - The line's shortest delay is held to 0.8 T at every corner and at the crossings.
+     - ``line_min`` in both configurations; ``function`` and ``no_harmonic`` in the
+       ``crossings`` configuration at ss, 1.62 V, -40 C with low passives.
+   * - S2
+     - The spacing rows are judged on the schematic line, not the extracted one.
+     - serious
+     - The extracted line replaces the schematic in ``loop`` at every corner once it is drawn.
+     - Not built yet: the drawn core is on the pending list.
+   * - S3
+     - After a gated interval long enough for VCTRL to droop below threshold, MID never rises,
+       or the line exceeds 2T, and the loop stays dead or locks at two periods.
+     - serious
+     - If a second REF edge arrives before the arming MID edge, the lock control raises RSTC for
+       32 REF edges and runs the cold start.
+     - ``lockctl`` bench (recovery with MID held low). A wake from VCTRL at 0 V in the whole
+       core is still to be run and is listed.
+   * - S4
+     - A boosted step from a short line can carry the delay past 2T, after which the PFD pairs
+       for a two-period lock.
+     - serious
+     - The boost ends at the first comparison whose DN lead is below about 0.12 T, so the last
+       boosted step starts close to lock.
+     - ``no_harmonic`` and ``lock_time`` at five corners and at the slow crossing.
+   * - S5
+     - Unbalanced multiplexer paths ahead of the sampling flip-flops bias the spacing reading.
+     - moderate
+     - Sample all sixteen taps in identical flip-flops on one clock buffer and select after
+       sampling.
+     - Not built yet: the test logic is on the pending list. The test outputs are already
+       loaded with one ``sky130_fd_sc_hd__dfxtp_1`` D pin each.

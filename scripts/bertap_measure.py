@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Figures of the Bertap loop and mismatch benches, from the binary raw file that the deck writes."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+TAPS = 16
+LOCK_TOLERANCE = 0.01  # line delay within 1% of the period
+WINDOW_PERIODS = 8
+RIPPLE_PERIODS = 16
+WAKE_FROM = 20e-9
+WAKE_TO = 60e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE
+
+def read_raw(path):
+    """Return {vector name in lower case: array} of a binary transient raw file from ngspice."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1").split("\n")
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = header[number + 1:]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path} holds complex data, not a transient")
+    names = [line.split()[1].lower() for line in names if line.strip()]
+    if len(names) != count or count < 2:
+        raise MeasureError(f"{path} lists {len(names)} vectors, not {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path} holds {len(body)} bytes of data, not {8 * count * points}")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    waves = {name: table[:, column] for column, name in enumerate(names)}
+    if np.any(np.diff(waves[names[0]]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return waves
+
+
+def vector(waves, name):
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"the raw file has no vector {name}")
+
+
+# EDGES
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level upward (or downward), interpolated linearly."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = value[index], value[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def first_after(edges, moments, limit):
+    """For each moment, the first edge after it, or nan where none comes within limit."""
+    place = np.searchsorted(edges, moments, side="right")
+    found = np.full(len(moments), np.nan)
+    inside = place < len(edges)
+    found[inside] = edges[place[inside]]
+    found[found - moments > limit] = np.nan
+    return found
+
+
+def chains(taps, feedback, period):
+    """Follow each clk0out rising edge down the taps.
+
+    Row n holds the times of one edge at clk0out .. clk15out, then at the loop output of the last
+    tap, then the next clk0out edge. A stage delay never reaches half a period, so each hop takes
+    the first edge after the previous one, and a hop longer than that marks the edge as lost.
+    """
+    start = taps[0]
+    table = np.full((len(start), TAPS + 2), np.nan)
+    table[:, 0] = start
+    for column in range(1, TAPS):
+        table[:, column] = first_after(taps[column], table[:, column - 1], period / 2)
+    table[:, TAPS] = first_after(feedback, table[:, TAPS - 1], period / 2)
+    table[:, TAPS + 1] = first_after(start, table[:, TAPS - 1], period / 2)
+    return table
+
+
+def period_of(edges):
+    if len(edges) < 2:
+        raise MeasureError("clk0out has fewer than two rising edges")
+    return float(np.mean(np.diff(edges)))
+
+
+def window_period(start, rows):
+    """Mean clk0out period over the edges that start the rows."""
+    return period_of(start[(start >= rows[0, 0]) & (start <= rows[-1, 0])])
+
+
+def spacing_errors(rows, period):
+    """Signed error of each of the 16 spacings, as a share of period/16, one row an edge."""
+    step = period / TAPS
+    return (np.diff(rows[:, list(range(TAPS)) + [TAPS + 1]], axis=1) - step) / step
+
+
+# FIGURES
+
+def edge_tables(waves, vdd):
+    time = vector(waves, "time")
+    taps = [crossings(time, vector(waves, f"clk{k}"), vdd / 2) for k in range(TAPS)]
+    return time, taps, crossings(time, vector(waves, "fb"), vdd / 2)
+
+
+def lock_figures(waves, vdd):
+    """Figures of the cold start and the locked window that ends when EN falls."""
+    time, taps, feedback = edge_tables(waves, vdd)
+    half = vdd / 2
+    reset_fall = crossings(time, vector(waves, "rst"), half, rising=False)
+    enable_fall = crossings(time, vector(waves, "en"), half, rising=False)
+    if len(reset_fall) == 0:
+        raise MeasureError("RST never falls")
+    released = reset_fall[0]
+    enable_fall = enable_fall[enable_fall > released]
+    if len(enable_fall) == 0:
+        raise MeasureError("EN never falls after RST")
+    stopped = enable_fall[0]
+
+    figures = {}
+    locked_edges = taps[0][(taps[0] >= released) & (taps[0] < stopped)]
+    period = period_of(locked_edges[-WINDOW_PERIODS - 1:])
+    table = chains(taps, feedback, period)
+    running = table[(table[:, 0] >= released) & (table[:, TAPS + 1] < stopped)]
+    complete = running[~np.isnan(running).any(axis=1)]
+    last = complete[-WINDOW_PERIODS:]
+    if len(last) < WINDOW_PERIODS:
+        return dict(phases_good=0.0, spacing_err_pct=math.nan, half_period_err_ps=math.nan,
+                    line_delay_periods=math.nan, ripple_ps=math.nan, lock_ns=math.nan, duty_pct=math.nan)
+    period = window_period(taps[0], last)
+    offsets = last[:, :TAPS] - last[:, [0]]
+    ideal = np.arange(TAPS) * period / TAPS
+    figures["phases_good"] = float(np.sum(np.all(np.abs(offsets - ideal) <= period / 32, axis=0)))
+    figures["spacing_err_pct"] = 100 * float(np.max(np.abs(spacing_errors(last, period))))
+    figures["half_period_err_ps"] = 1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2)))
+    delay = running[:, TAPS] - running[:, 0]
+    figures["line_delay_periods"] = float(np.mean(delay[-WINDOW_PERIODS:]) / period)
+    recent = delay[-RIPPLE_PERIODS:]
+    figures["ripple_ps"] = 1e12 * float(np.ptp(recent)) if not np.isnan(recent).any() else math.nan
+    outside = np.nonzero(~(np.abs(delay / period - 1) <= LOCK_TOLERANCE))[0]
+    if len(outside) == 0:
+        figures["lock_ns"] = 1e9 * float(running[0, 0] - released)
+    elif outside[-1] + 1 < len(running):
+        figures["lock_ns"] = 1e9 * float(running[outside[-1] + 1, 0] - released)
+    else:
+        figures["lock_ns"] = math.nan
+    falls = first_after(crossings(time, vector(waves, "clk0"), half, rising=False), last[:, 0], period)
+    figures["duty_pct"] = 100 * float(np.mean(falls - last[:, 0]) / period)
+    return figures
+
+
+def wake_figures(waves, vdd):
+    """Worst spacing error in the periods that start 20 to 60 ns after EN rises from its gated state."""
+    time, taps, feedback = edge_tables(waves, vdd)
+    enable = vector(waves, "en")
+    falls = crossings(time, enable, vdd / 2, rising=False)
+    rises = crossings(time, enable, vdd / 2)
+    rises = rises[rises > falls[-1]] if len(falls) else rises
+    if len(rises) == 0:
+        raise MeasureError("EN never rises from its gated state")
+    woken = rises[0]
+    if len(taps[0]) < 2:
+        return dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
+    table = chains(taps, feedback, period_of(taps[0][-WINDOW_PERIODS:]))
+    wake = table[(table[:, 0] >= woken + WAKE_FROM) & (table[:, 0] <= woken + WAKE_TO)]
+    if len(wake) == 0 or np.isnan(wake).any():
+        return dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
+    edges = taps[0][taps[0] >= woken + WAKE_FROM]
+    errors = np.abs(spacing_errors(wake, period_of(edges[:len(wake) + 1])))
+    return dict(wake_spacing_err_pct=100 * float(np.max(errors)), wake_spacing15_err_pct=100 * float(np.max(errors[:, TAPS - 1])))
+
+
+def loop_figures(lock, wake, vdd):
+    return lock_figures(lock, vdd) | wake_figures(wake, vdd)
+
+
+def mismatch_figures(waves, vdd):
+    """Mean signed error of each spacing over the last periods of a locked run."""
+    time, taps, feedback = edge_tables(waves, vdd)
+    period = period_of(taps[0][-WINDOW_PERIODS - 2:])
+    table = chains(taps, feedback, period)
+    complete = table[~np.isnan(table).any(axis=1)]
+    last = complete[-WINDOW_PERIODS:]
+    if len(last) < WINDOW_PERIODS:
+        raise MeasureError("fewer than eight whole periods at the end of the run")
+    period = window_period(taps[0], last)
+    delay = float(np.mean(last[:, TAPS] - last[:, 0])) / period
+    figures = {"line_delay_periods": delay}
+    means = 100 * np.mean(spacing_errors(last, period), axis=0)
+    for k in range(TAPS):
+        figures[f"spacing_{k:02d}_pct"] = float(means[k]) if abs(delay - 1) <= LOCK_TOLERANCE else math.nan
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["loop", "mismatch"])
+    parser.add_argument("raw", nargs="+", help="loop: the lock and the wake raw files; mismatch: one raw file")
+    parser.add_argument("--vdd", type=float, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        waves = [read_raw(path) for path in arguments.raw]
+        if arguments.bench == "loop":
+            if len(waves) != 2:
+                raise MeasureError("the loop bench needs the lock and the wake raw files")
+            figures = loop_figures(*waves, arguments.vdd)
+        else:
+            if len(waves) != 1:
+                raise MeasureError("the mismatch bench needs one raw file")
+            figures = mismatch_figures(waves[0], arguments.vdd)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+import math
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bertap_measure as measure  # noqa: E402
+
+VDD = 1.8
+PERIOD = 2e-9
+STEP = 5e-12
+EDGE = 50e-12
+RESET_FALL = 20e-9
+ENABLE_FALL = 200e-9
+WAKE = 260e-9
+END = 340e-9
+
+
+def write_raw(path, waves):
+    names = list(waves)
+    points = len(waves[names[0]])
+    header = [
+        "Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+        f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:",
+    ]
+    header += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}" for number, name in enumerate(names)]
+    table = np.column_stack([waves[name] for name in names]).astype("<f8")
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def clock(time, rises, high=PERIOD / 2):
+    corners, levels = [], []
+    for rise in rises:
+        corners += [rise - EDGE / 2, rise + EDGE / 2, rise + high - EDGE / 2, rise + high + EDGE / 2]
+        levels += [0, VDD, VDD, 0]
+    return np.interp(time, corners, levels, left=0, right=0)
+
+
+def level(time, moments, start):
+    """A control input that starts at start and toggles at each moment."""
+    corners, levels, value = [0], [start], start
+    for moment in moments:
+        corners += [moment - EDGE / 2, moment + EDGE / 2]
+        levels += [value, VDD - value]
+        value = VDD - value
+    return np.interp(time, corners, levels)
+
+
+def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD / 2, stage=PERIOD / 16):
+    """Waves of a running core: clk0 edges every PERIOD, tap k k stages behind, fb delay(edge) behind clk0."""
+    tap_shift = tap_shift or {}
+    wake_shift = wake_shift or {}
+    time = np.arange(0, END, STEP)
+    running = np.arange(1e-9, ENABLE_FALL - PERIOD, PERIOD)
+    woken = np.arange(WAKE + 0.7e-9, END - 2 * PERIOD, PERIOD)
+    starts = np.concatenate([running, woken])
+    waves = {"time": time}
+    for k in range(measure.TAPS):
+        shift = np.where(starts < WAKE, tap_shift.get(k, 0.0), wake_shift.get(k, 0.0))
+        waves[f"v(clk{k})"] = clock(time, starts + k * stage + shift, high)
+    waves["v(fb)"] = clock(time, np.array([edge + delay(edge) for edge in starts]))
+    waves["v(en)"] = level(time, [ENABLE_FALL, WAKE], VDD)
+    waves["v(rst)"] = level(time, [RESET_FALL], VDD)
+    return waves
+
+
+def figures(tmp_path, waves, bench="loop"):
+    path = tmp_path / "run.raw"
+    write_raw(path, waves)
+    waves = measure.read_raw(path)
+    if bench == "loop":
+        return measure.loop_figures(waves, waves, VDD)
+    return measure.mismatch_figures(waves, VDD)
+
+
+# KNOWN ANSWERS
+
+def test_ideal_core(tmp_path):
+    found = figures(tmp_path, core())
+    assert found["phases_good"] == 16
+    assert found["spacing_err_pct"] < 0.1
+    assert found["half_period_err_ps"] < 0.1
+    assert found["line_delay_periods"] == pytest.approx(1, abs=1e-4)
+    assert found["ripple_ps"] < 0.1
+    assert found["duty_pct"] == pytest.approx(50, abs=0.1)
+    assert found["wake_spacing_err_pct"] < 0.1
+
+
+def test_late_tap_moves_two_spacings(tmp_path):
+    found = figures(tmp_path, core(tap_shift={5: 25e-12}))
+    assert found["spacing_err_pct"] == pytest.approx(20, abs=0.2)
+    assert found["phases_good"] == 16
+
+
+def test_tap_outside_its_slot(tmp_path):
+    found = figures(tmp_path, core(tap_shift={3: 70e-12}))
+    assert found["phases_good"] == 15
+    assert found["spacing_err_pct"] == pytest.approx(56, abs=0.2)
+
+
+@pytest.mark.parametrize("shifts", [{5: 25e-12, 9: -15e-12}, {5: -15e-12, 9: 25e-12}])
+def test_worst_spacing_in_either_order(tmp_path, shifts):
+    assert figures(tmp_path, core(tap_shift=shifts))["spacing_err_pct"] == pytest.approx(20, abs=0.2)
+
+
+@pytest.mark.parametrize("shift", [7e-12, -7e-12])
+def test_half_period_is_a_magnitude(tmp_path, shift):
+    assert figures(tmp_path, core(tap_shift={8: shift}))["half_period_err_ps"] == pytest.approx(7, abs=0.1)
+
+
+def test_lock_time_and_harmonic(tmp_path):
+    locks_at = 60e-9
+    found = figures(tmp_path, core(delay=lambda edge: PERIOD if edge >= locks_at else 0.8 * PERIOD))
+    assert found["lock_ns"] == pytest.approx(1e9 * (locks_at - RESET_FALL), abs=2.1)
+    assert figures(tmp_path, core(delay=lambda edge: 2 * PERIOD, stage=PERIOD / 8))["line_delay_periods"] == pytest.approx(2, abs=1e-3)
+
+
+def test_delay_off_by_two_percent_never_locks(tmp_path):
+    found = figures(tmp_path, core(delay=lambda edge: 1.02 * PERIOD))
+    assert math.isnan(found["lock_ns"])
+    assert found["line_delay_periods"] == pytest.approx(1.02, abs=1e-3)
+
+
+def test_ripple_is_peak_to_peak(tmp_path):
+    found = figures(tmp_path, core(delay=lambda edge: PERIOD + (3e-12 if round(edge / PERIOD) % 2 else -1e-12)))
+    assert found["ripple_ps"] == pytest.approx(4, abs=0.05)
+
+
+def test_duty_cycle(tmp_path):
+    assert figures(tmp_path, core(high=0.45 * PERIOD))["duty_pct"] == pytest.approx(45, abs=0.1)
+
+
+def test_wake_error_and_last_spacing(tmp_path):
+    found = figures(tmp_path, core(wake_shift={15: -30e-12}))
+    assert found["wake_spacing_err_pct"] == pytest.approx(24, abs=0.2)
+    assert found["wake_spacing15_err_pct"] == pytest.approx(24, abs=0.2)
+    assert found["spacing_err_pct"] < 0.1
+
+
+def test_mismatch_signs(tmp_path):
+    found = figures(tmp_path, core(tap_shift={4: 5e-12}, wake_shift={4: 5e-12}), bench="mismatch")
+    assert found["spacing_03_pct"] == pytest.approx(4, abs=0.05)
+    assert found["spacing_04_pct"] == pytest.approx(-4, abs=0.05)
+    assert found["spacing_00_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_mismatch_unlocked_gives_no_spacing(tmp_path):
+    found = figures(tmp_path, core(delay=lambda edge: 1.1 * PERIOD), bench="mismatch")
+    assert math.isnan(found["spacing_07_pct"])
+
+
+def test_crossing_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([2.75])
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["loop", str(tmp_path / "absent.raw"), str(tmp_path / "absent.raw"), "--vdd", "1.8"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, core())
+    path.write_bytes(path.read_bytes()[:-8])
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
+
+
+def test_text_file_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0 0 0\n")
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
+
+
+def test_missing_vector_fails(tmp_path):
+    waves = core()
+    del waves["v(fb)"]
+    path = tmp_path / "run.raw"
+    write_raw(path, waves)
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
+
+
+def test_not_finite_fails(tmp_path):
+    waves = core()
+    waves["v(clk3)"][100] = np.nan
+    path = tmp_path / "run.raw"
+    write_raw(path, waves)
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
+
+
+def test_no_wake_fails(tmp_path):
+    waves = core()
+    waves["v(en)"] = np.where(waves["time"] < ENABLE_FALL, VDD, 0.0)
+    path = tmp_path / "run.raw"
+    write_raw(path, waves)
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
+
+
+def test_loop_needs_two_files(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, core())
+    assert measure.main(["loop", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_printed_names(tmp_path, capsys):
+    path = tmp_path / "run.raw"
+    write_raw(path, core())
+    assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert {"phases_good", "spacing_err_pct", "half_period_err_ps", "lock_ns", "line_delay_periods",
+            "ripple_ps", "duty_pct", "wake_spacing_err_pct"} <= set(printed)
+    assert struct.calcsize("<d") == 8

@@ -1,0 +1,44 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Open ones say so.
+
+## Ring
+
+- **Ring too slow and too corner-dependent with small inverters.** With 2/1 um inverters the gate delay was half the stage delay, and the ring spread from 323 MHz (slow_cold) to 711 MHz (fast) around 499 MHz. Fix: inverters of 4/2 um and a NAND of four 4 um devices, so the poly RC carries more of the stage. The spread is now 357 to 694 MHz around 511 MHz.
+
+## Delay line
+
+- **Line delay read 25 ps long at lock.** The phase detector compares loop outputs, and the first tap drivers had a loop inverter half the size of the main one, so REF and FB lagged the phases. Fix: the loop inverter is sized as the main inverter, and its load (two input gates and the routes) is close to the main load at typical. At slow_cold REF still leads clk0out by 28 ps, because the sampler load grows with the capacitor corner and the input gates do not. Open, see signoff/pending.
+- **False rise and fall mismatch of 2 to 3 ps between stage edges.** The default truncation error let every step run at TMAX. Fix: the stage bench sets `trtol=1`.
+- **Line power 2.47 mW.** The early decks left CLK and TST unloaded. Fix: sizes were set on the fully loaded bench (inverters from 5/3 to 4/2 um, tap outputs trimmed), giving 2.1 mW.
+
+## Phase detector and lock control
+
+- **Pump offset and limit cycle at slow_cold.** The common UP and DN pulse was 132 ps at slow_cold, too short for the pump's switch drivers to settle, so UP and DN lost unequal parts of it. The loop settled with the PFD seeing a 13 ps lead and cycled by 14 ps. Fix: two inverters in the reset path stretch the pulse to 186 ps at typical and 254 ps at slow_cold. In a run from the locked state the cycle fell to 4 ps and the wake error from 11% to 5%.
+- **PFD bench voided by a warning.** `if $case eq 0` read the case name as a vector. Fix: the zero-error width is measured after the loop.
+
+- **PFD paired REF(n) with FB(n+1) in its first bench.** The bench released ARM 130 ps before an FB edge, and the arming latch missed that edge. Fix: ARM is released between clock edges, which the core does by releasing on MID.
+- **PFD gain of 1.6 near zero error.** With a reset gate for each side, the early side's pulse was reset later than the late side's. Fix: one shared reset net driven by two gates with opposite transistor order. The gain is now 1.3 to 1.5 for errors under 20 ps, and the transfer is monotonic down to 5 ps with no dead zone.
+- **ARM came 0.4 ns after MID.** That is too late where the line is short and D/2 is small. Fix: a dedicated ARM flip-flop clocked from MID's input gate, driving ARM directly. It now takes 0.2 ns.
+- **Five REF edges counted after a recovery.** The ripple counter's end (about 1.9 ns late) landed on the next REF edge. Fix: the end is resampled on REF, so RSTC lasts 33 or 34 REF edges.
+- **Boost never ended at slow_cold.** A 100 ps UP pulse was too short to clock a master-slave flip-flop. Fix: the boost flip-flop is clocked by UP or'ed with a delayed copy of itself.
+- **Boost would have ended at the first comparison.** A tri-state PFD pulses UP at every comparison, so "the first UP pulse" is always the first comparison. Fix: the boost ends at the first comparison whose DN lead is shorter than an inverter-chain delay (240 ps at typical), sampled on UP.
+
+## Charge pump and control node
+
+- **Pump current settles 25 to 34 ns after CPEN rises.** The eighth-current bias diodes drive about 1 pF of mirror gates. Cutting the source rails made floating sources couple about 100 mV onto the gates, and cutting the drains instead left 10 to 20 mV. Open.
+- **HOLD offset of 19 mV at fast_hot.** The buffer's gain was low with a 0.5 um mirror load. Fix: a 40/1 um load, which brought the worst peak with pulses to 13.4 mV.
+- **Up and down mismatch sigma of 3.4%.** A 2 um2 leg device at the 1:8 ratio dominated. Fix: a 5/2.5 um leg and a 26.5/2.4 um PMOS diode, giving 1.48%.
+- **The hold bench drifted 400 mV at fast_hot.** The bench pumped VCTRL down to 0.51 V, below the buffer's input range, so HOLD ran away and the off switches leaked. Fix: the bench stops pumping at 1.0 V.
+
+- **Hold buffer phase margin of -34 to -70 degrees.** After its load was widened to 40/1 um for gain, the level-shift follower (5 uA) drove about 450 fF of mirror gates, and its pole fell below the 256 MHz unity-gain frequency. The first bench also misread the margin, because H/(1-H) includes the input pair's feedthrough. Fix: 10/1 um loads, an 8/1 um follower bias device and 1 pF on HOLD. The buffer's inverting input is now a sense port tied to HOLD at the top, so the bench breaks the loop there. The margin is 88 to 90 degrees at the five corners. The HOLD offset at fast_hot rose to 16.5 mV with the lower gain. Open.
+
+## Benches
+
+- **Every transient ran twice.** ngspice in batch mode runs the analysis again after a control block when the deck also holds a `.meas` line. Fix: each control block ends with `quit`.
+- **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps.
+- **Power measure failed in the loop bench.** `par()` in a `.meas` makes a vector that `.save` leaves out. Fix: the supply power is computed and averaged in the control block.
+
+## Measurement
+
+- **Harmonic lock read as one period.** The first loop measurement took the period from the chain of tap edges, which reads 2T under a two-period lock. Fix: the period is taken from clk0out's own edges, and a test holds a two-period line.
