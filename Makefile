@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow slow_cold fast fast_hot
 PYTHON := python3
 
-.PHONY: test unit signoff typical stage-table crossings arming hold-leak pump-mismatch power timed
+.PHONY: test unit signoff typical stage-table crossings arming wake-from-zero hold-leak pump-mismatch power timed
 
 # Unit tests of the measurement scripts, then every configuration whole.
 test: unit signoff
@@ -54,6 +54,11 @@ pump-mismatch:
 # Each block's share of the running power at typical.
 power:
 	$(SIGNOFF) sim signoff/bertap.toml power --corner typical --out build/power
+
+# Wake with the control node drooped to 0 V: MID never rises, so the lock control must run its
+# recovery and a cold start.
+wake-from-zero:
+	$(SIGNOFF) sim signoff/bertap.toml arming --corner typical,slow_cold -j 2 --at vstart=0 --at stop=400n --out build/wake_from_zero
 
 # CPU time of one loop run at typical.
 timed:

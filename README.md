@@ -50,7 +50,52 @@ EN low stops it and holds the loop.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor netlists with junction areas and estimated
+wire loads, no layout), in `signoff run signoff/bertap.toml` and `signoff run
+signoff/crossings.toml` on this tree. Each is the worst over the row's corners: typical (tt,
+1.80 V, 27 C), slow (ss, 1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V,
+-40 C) and fast_hot (ff, 1.98 V, 125 C), with the passives following the transistors.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| ring_freq_typ | 475 to 525 MHz | 506.7 MHz | typical | met |
+| ring_freq | 300 to 800 MHz | 354.6 to 693.3 MHz | slow_cold | met |
+| function_typ, function | 16 phases | 16 | every corner | met |
+| spacing | 12% of T/16 | 6.57% | slow | met |
+| half_period | 10 ps | 5.66 ps | slow | met |
+| lock_time | 200 ns | 50.3 ns (17.4 at fast) | slow | met |
+| no_harmonic | 0.98 to 1.02 periods | 0.992 to 1.003 | slow_cold | met |
+| loop_ripple | 5 ps | 3.60 ps | slow_cold | met |
+| power_typ | 4 mW | 3.62 mW | typical | met |
+| cp_amp_phase_margin | 60 deg | 87.8 deg | fast_hot | met |
+| wake | 12% of T/16 | 22.6% (13.3% at typical) | slow | unmet |
+| gated_current | 15 uA | 41.7 uA | fast_hot | unmet |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.93% to 3.21%, seven rows above 3% | typical, 20 samples | unmet |
+| mismatch_spacing_15 | sigma 3% of T/16 | 7.62% | typical, 20 samples | unmet |
+| line_min (project row) | 0.8 periods | 0.594 | fast_hot | met |
+| spacing_stretch | 6% | 6.57% | slow | stretch, missed |
+| duty_stretch | 47% to 53% | 48.55% to 49.95% | slow_cold | stretch, met |
+| model_ring_freq, logic_*, flow_* | | not built yet | | pending |
+
+At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 538 MHz and the shortest
+line is 0.43 to 0.68 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.008
+periods with all 16 phases in their slots, but misses the spacing (12.5%), half-period (10.6 ps)
+and wake (19.3%) limits there. Both planted faults (pump UP and DN swapped, ring resistor length
+slip) are caught.
+
+Every unmet row is in signoff/pending with its cause, as are the parts not built yet: the drawn
+line, the behavioural model, the test logic with its flow, the datasheet and two planted faults.
+
+The typical figures that the rows do not judge: lock in 34.7 ns, spacing error 4.1%, half-period
+error 2.3 ps, duty cycle 49.3%, gated current 2.0 uA, and the control voltage held within 0.2 mV
+over the 5 us gated interval. Running power splits as ring 0.42 mW, isolation buffer 0.04 mW,
+line 2.06 mW, PFD 0.32 mW, lock control 0.22 mW and pump 0.38 mW (`make power`, before the last
+pump and loop-output changes, which add about 0.2 mW).
+
+One `loop` run (lock, 5 us gated, wake) takes 10 to 20 CPU minutes by corner (14.4 at typical),
+more than the 8 minutes that the plan allowed, because every step of the 900-device core costs
+about 9 ms. The `bertap` sign-off took 34 minutes on 7 cores (149 CPU minutes) and the crossings
+9 minutes.
 
 ## Use
 
