@@ -22,30 +22,29 @@ typical:
 # Stage delay against VCTRL at each corner, the table that the lock-time budget uses.
 stage-table:
 	mkdir -p build/stage
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/bertap.toml stage --corner $$corner > build/stage/$$corner.txt || exit 1; \
-	done
-	grep -H "line_ps" build/stage/*.txt
+	status=0; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/bertap.toml stage --corner $$corner --out build/stage/$$corner > build/stage/$$corner.txt || status=1; \
+	done; grep -H "line_ps" build/stage/*.txt; exit $$status
 
 # Each block's shortest bench at the crossings of transistor, passive and supply corners.
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ff_cold_passives_high
 crossings:
-	for bench in ring stage pfd lockctl cp ctrl_reset; do \
-	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || exit 1; \
-	done
+	status=0; for bench in ring stage pfd lockctl cp ctrl_reset; do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # Wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods at typical.
 ARMING_VCTRL := 1.15 0.905 0.87 0.825
 arming:
-	for volts in $(ARMING_VCTRL); do \
-	  $(SIGNOFF) sim signoff/bertap.toml arming --corner typical --at vstart=$$volts --out build/arming/$$volts || exit 1; \
-	done
+	status=0; for volts in $(ARMING_VCTRL); do \
+	  $(SIGNOFF) sim signoff/bertap.toml arming --corner typical --at vstart=$$volts --out build/arming/$$volts || status=1; \
+	done; exit $$status
 
 # Wake after 5 us gated with 0.4 nA and 2 nA of bench leakage on VCTRL.
 hold-leak:
-	for amps in 0.4n 2n; do \
-	  $(SIGNOFF) sim signoff/bertap.toml loop --corner slow,fast_hot -j 2 --at leak=$$amps --out build/hold_leak/$$amps || exit 1; \
-	done
+	status=0; for amps in 0.4n 2n; do \
+	  $(SIGNOFF) sim signoff/bertap.toml loop --corner slow,fast_hot -j 2 --at leak=$$amps --out build/hold_leak/$$amps || status=1; \
+	done; exit $$status
 
 # Up minus down pump current over 20 mismatch samples at the typical corner.
 pump-mismatch:

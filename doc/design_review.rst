@@ -51,7 +51,8 @@ those runs are in the README and in the make targets' output folders under ``bui
        at wake.
      - serious
      - Every switch on VCTRL has its inner node held at VCTRL by the pump buffer while gated,
-       and the loop re-arms one REF edge after wake.
+       and the loop re-arms one REF edge after wake. At fast_hot the buffer's trickle leaves
+       HOLD about 0.1 V above VCTRL while gated, and the droop is still under 1 mV.
      - ``wake`` at five corners; ``make hold-leak`` (0.4 nA and 2 nA on VCTRL at slow and
        fast_hot, spacing 15 reported on its own as ``wake_spacing15_err_pct``).
    * - R6
@@ -90,8 +91,8 @@ those runs are in the README and in the make targets' output folders under ``bui
      - Without TMAX ngspice steps at TSTEP, so a 5 us gated interval takes millions of steps.
      - moderate
      - The loop bench runs as three transients that hand their node voltages on. Lock and wake
-       take a 50 ps TMAX with a tight truncation error. The gated interval takes 1 ns, since
-       nothing switches in it.
+       take a 50 ps TMAX with a tight truncation error, which put edges within 0.4% of a run at
+       a 5 ps TMAX. The gated interval takes 1 ns, since nothing switches in it.
      - ``make timed``; run times in the README.
    * - R12
      - The line is nearer 2.4 mW than 1.9 mW, so the total approaches the 4 mW limit.

@@ -94,8 +94,26 @@ pump and loop-output changes, which add about 0.2 mW).
 
 One `loop` run (lock, 5 us gated, wake) takes 10 to 20 CPU minutes by corner (14.4 at typical),
 more than the 8 minutes that the plan allowed, because every step of the 900-device core costs
-about 9 ms. The `bertap` sign-off took 34 minutes on 7 cores (149 CPU minutes) and the crossings
-9 minutes.
+about 9 ms. `.ci/run` on a clean clone took 42 minutes of wall time (163 CPU minutes) on 8 cores
+while other runs shared the machine.
+
+## Review runs
+
+These make targets run outside CI. Their figures are from the schematic.
+
+| Target | Case | Result |
+|---|---|---|
+| `arming` | wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods, typical | locks at 0.9987 periods from each |
+| `hold-leak` | wake after 5 us gated with 0.4 nA and 2 nA on VCTRL, slow and fast_hot | droop 0.6 and 3.4 mV (slow), 0.5 and 4.0 mV (fast_hot); spacing 15 at wake 22.5% and 22.8% (slow), 9.9% and 9.6% (fast_hot), all unmet at slow |
+| `wake-from-zero` | wake with VCTRL at 0 V, typical and slow_cold | no clk0out edge: the recovery counts REF, which the starved first stage stops (listed) |
+| `pump-mismatch` | I_up minus I_dn, 20 samples, typical | sigma 1.48% of the nominal current (before the hold-buffer changes, which leave the mirrors alone) |
+| `power` | each block's share, typical | ring 0.42, isolation buffer 0.04, line 2.06, PFD 0.32, lock control 0.22, pump 0.38 mW (before the last pump and loop-output changes) |
+| `stage-table` | line delay against VCTRL, five corners | at 1.6 V: 0.79 to 1.55 ns; the lock points lie between 0.80 and 0.95 V |
+| `crossings` | each block's bench at the three crossings | not run yet; the `crossings` configuration covers the ring and the whole loop there |
+
+The hold run shows that the wake row is not limited by the hold: the spacing at wake hardly moves
+between 0 and 2 nA of leakage. The pump's bias takes 25 to 34 ns to settle after CPEN rises, so
+the loop has little gain in the first 20 ns.
 
 ## Use
 
