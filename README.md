@@ -109,7 +109,7 @@ These make targets run outside CI. Their figures are from the schematic.
 | `pump-mismatch` | I_up minus I_dn, 20 samples, typical | sigma 1.48% of the nominal current (before the hold-buffer changes, which leave the mirrors alone) |
 | `power` | each block's share, typical | ring 0.42, isolation buffer 0.04, line 2.06, PFD 0.32, lock control 0.22, pump 0.38 mW (before the last pump and loop-output changes) |
 | `stage-table` | line delay against VCTRL, five corners | at 1.6 V: 0.79 to 1.55 ns; the lock points lie between 0.80 and 0.95 V |
-| `crossings` | each block's bench at the three crossings | not run yet; the `crossings` configuration covers the ring and the whole loop there |
+| `crossings` | each block's bench at the three crossings | every block works: ring 447 to 538 MHz, reset within 1.4 mV of VDD in 50 ns, hold droop at most 0.18 mV, PFD monotonic to 5 ps, lock control arms after four REF edges; pump up and down currents part by 5.4% at ff, 1.98 V, -40 C with high passives |
 
 The hold run shows that the wake row is not limited by the hold: the spacing at wake hardly moves
 between 0 and 2 nA of leakage. The pump's bias takes 25 to 34 ns to settle after CPEN rises, so
