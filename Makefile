@@ -12,8 +12,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # The whole core at typical, every figure printed.
 typical:
