@@ -94,8 +94,7 @@ pump and loop-output changes, which add about 0.2 mW).
 
 One `loop` run (lock, 5 us gated, wake) takes 10 to 20 CPU minutes by corner (14.4 at typical),
 more than the 8 minutes that the plan allowed, because every step of the 900-device core costs
-about 9 ms. `.ci/run` on a clean clone took 42 minutes of wall time (163 CPU minutes) on 8 cores
-while other runs shared the machine.
+about 9 ms. `.ci/run` on a clean clone took 36 minutes of wall time (153 CPU minutes) on 8 cores.
 
 ## Review runs
 
