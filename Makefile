@@ -53,8 +53,8 @@ pump-mismatch:
 power:
 	$(SIGNOFF) sim signoff/bertap.toml power --corner typical --out build/power
 
-# Wake with the control node drooped to 0 V: MID never rises, so the lock control must run its
-# recovery and a cold start.
+# Wake with the control node drooped to 0 V. The lock control should recover through a cold
+# start, but today the starved first stage stops REF too and the core stays dead.
 wake-from-zero:
 	$(SIGNOFF) sim signoff/bertap.toml arming --corner typical,slow_cold -j 2 --at vstart=0 --at stop=400n --out build/wake_from_zero
 

@@ -88,9 +88,7 @@ line, the behavioural model, the test logic with its flow, the datasheet and two
 
 The typical figures that the rows do not judge: lock in 34.7 ns, spacing error 4.1%, half-period
 error 2.3 ps, duty cycle 49.3%, gated current 2.0 uA, and the control voltage held within 0.2 mV
-over the 5 us gated interval. Running power splits as ring 0.42 mW, isolation buffer 0.04 mW,
-line 2.06 mW, PFD 0.32 mW, lock control 0.22 mW and pump 0.38 mW (`make power`, before the last
-pump and loop-output changes, which add about 0.2 mW).
+over the 5 us gated interval. Each block's share of the power is under Review runs.
 
 One `loop` run (lock, 5 us gated, wake) takes 10 to 20 CPU minutes by corner (14.4 at typical),
 more than the 8 minutes that the plan allowed, because every step of the 900-device core costs
