@@ -5,14 +5,24 @@ PYTHON := python3
 
 .PHONY: test unit signoff typical stage-table crossings arming wake-from-zero hold-leak pump-mismatch power timed
 
-# Unit tests of the measurement scripts, then every configuration whole.
+# Unit tests of the measurement scripts, then every configuration whole. The configurations run
+# side by side, each into its own log, which is printed once all have ended.
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # The whole core at typical, every figure printed.
 typical:

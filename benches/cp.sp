@@ -89,6 +89,23 @@ let iup_boost_ua = i(vctrl)*1e6
 print iup_boost_ua
 alter vbst dc=0
 
+* DIRECTION: ONE 200 PS UP PULSE, THEN ONE DN PULSE
+alter @vup[pulse] = [ 0 $vdv 2n 50p 50p 200p 100n ]
+alter @vupb[pulse] = [ $vdv 0 2n 50p 50p 200p 100n ]
+alter @vdn[pulse] = [ 0 $vdv 6n 50p 50p 200p 100n ]
+alter @vdnb[pulse] = [ $vdv 0 6n 50p 50p 200p 100n ]
+tran 1p 10n 0 10p
+meas tran up_charge integ i(vctrl) from=1.5n to=5.5n
+meas tran down_charge integ i(vctrl) from=5.5n to=9.5n
+let up_charge_fc = up_charge*1e15
+let down_charge_fc = down_charge*1e15
+let pump_direction_fc = min(up_charge_fc, -down_charge_fc)
+print up_charge_fc down_charge_fc pump_direction_fc
+alter @vup[pulse] = [ 0 0 0 100p 100p 1 2 ]
+alter @vupb[pulse] = [ $vdv $vdv 0 100p 100p 1 2 ]
+alter @vdn[pulse] = [ 0 0 0 100p 100p 1 2 ]
+alter @vdnb[pulse] = [ $vdv $vdv 0 100p 100p 1 2 ]
+
 * GATED SUPPLY
 alter ven dc=0
 alter vup dc=0

@@ -32,6 +32,7 @@ xctrl vctrl reset hold vdd 0 bertap_ctrl
 Cwire_hold hold 0 10f
 
 .control
+set num_threads=1
 save hold sense
 ac dec 50 1k 10g
 let loop = -v(hold)/v(sense)

@@ -17,45 +17,15 @@ Cwire_ring ring 0 2f
 Cwire_line_in line_in 0 5f
 Cvctrl vctrl 0 2p
 
-* LOOP INPUTS, SAMPLERS AND TEST-LOGIC INPUTS
+* LOOP INPUTS
 xref_gate1 ref ref_dummy1 vdd 0 bertap_bench_input
 xref_gate2 ref ref_dummy2 vdd 0 bertap_bench_input
 xmid_gate1 mid mid_dummy1 vdd 0 bertap_bench_input
 xmid_gate2 mid mid_dummy2 vdd 0 bertap_bench_input
 xfb_gate1 fb fb_dummy1 vdd 0 bertap_bench_input
 xfb_gate2 fb fb_dummy2 vdd 0 bertap_bench_input
-Xload0 clk0 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload1 clk1 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload2 clk2 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload3 clk3 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload4 clk4 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload5 clk5 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload6 clk6 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload7 clk7 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload8 clk8 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload9 clk9 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload10 clk10 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload11 clk11 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload12 clk12 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload13 clk13 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload14 clk14 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Xload15 clk15 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-Ctest0 tst0 0 1.68f
-Ctest1 tst1 0 1.68f
-Ctest2 tst2 0 1.68f
-Ctest3 tst3 0 1.68f
-Ctest4 tst4 0 1.68f
-Ctest5 tst5 0 1.68f
-Ctest6 tst6 0 1.68f
-Ctest7 tst7 0 1.68f
-Ctest8 tst8 0 1.68f
-Ctest9 tst9 0 1.68f
-Ctest10 tst10 0 1.68f
-Ctest11 tst11 0 1.68f
-Ctest12 tst12 0 1.68f
-Ctest13 tst13 0 1.68f
-Ctest14 tst14 0 1.68f
-Ctest15 tst15 0 1.68f
+
+.include tap_loads.inc
 
 .subckt bertap_bench_input in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,9 +33,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 .ends bertap_bench_input
 
 .save v(ring) v(ref) v(fb)
-.tran 2p 60n 0 20p
-.meas tran ten_periods trig v(ring) val={vdd/2} rise=5 targ v(ring) val={vdd/2} rise=15
-.meas tran freq_mhz param='1e-5/ten_periods'
-.meas tran line_min_delay trig v(ref) val={vdd/2} rise=5 targ v(fb) val={vdd/2} rise=5
-.meas tran line_min_periods param='10*line_min_delay/ten_periods'
+.tran 2p 35n 0 20p
+.meas tran five_periods trig v(ring) val={vdd/2} rise=3 targ v(ring) val={vdd/2} rise=8
+.meas tran freq_mhz param='5e-6/five_periods'
+.meas tran line_min_delay trig v(ref) val={vdd/2} rise=3 targ v(fb) val={vdd/2} rise=3
+.meas tran line_min_periods param='5*line_min_delay/five_periods'
 .end

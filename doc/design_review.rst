@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and who worked concrete
-cases through it. A second review of the plan, also by reading, raised five more cases (S1 to S5).
+The plan was reviewed before design by reading and hand calculation, working concrete cases
+through it. A second review of the plan, also by reading, raised five more cases (S1 to S5). A
+review of the first landed tree ran the project's own benches and raised the cases from L1 on.
 Each case that held is below with its fix and the test or run that covers it. The results of
 those runs are in the README and in the make targets' output folders under ``build/``.
 
@@ -92,7 +93,7 @@ those runs are in the README and in the make targets' output folders under ``bui
      - moderate
      - The loop bench runs as three transients that hand their node voltages on. Lock and wake
        take a 50 ps TMAX with a tight truncation error, which put edges within 0.4% of a run at
-       a 5 ps TMAX. The gated interval takes 1 ns, since nothing switches in it.
+       a 5 ps TMAX. The gated interval takes 5 ns, since nothing switches in it.
      - ``make timed``; run times in the README.
    * - R12
      - The line is nearer 2.4 mW than 1.9 mW, so the total approaches the 4 mW limit.
@@ -133,3 +134,22 @@ those runs are in the README and in the make targets' output folders under ``bui
        sampling.
      - Not built yet: the test logic is on the pending list. The test outputs are already
        loaded with one ``sky130_fd_sc_hd__dfxtp_1`` D pin each.
+   * - L1
+     - The line delay and the lock detection compared FB, a loop output, with clk0out, a main
+       output. REF leads clk0out by 28 ps at slow_cold, which biased both by about 1% of the
+       period, the whole lock tolerance.
+     - moderate
+     - The line delay is FB against REF, both loop outputs.
+     - ``test_ref_lead_on_clk0_leaves_line_delay`` and
+       ``test_line_delay_follows_fb_against_ref`` in the unit tests; ``no_harmonic`` and
+       ``lock_time`` from ``loop``.
+   * - L2
+     - CI took 42 minutes on 8 cores and 148 CPU minutes: the configurations ran one after the
+       other, the swapped-pump fault reran the whole lock, gated and wake bench, the locked
+       window ran 300 ns past RST and each mismatch sample 200 ns. On 2 cores that nears the
+       120 minutes that CI may take.
+     - moderate
+     - The configurations run side by side, the core stays gated while RST is high, the locked
+       window ends where the lock-time limit and the ripple window end, and the swapped-pump
+       fault is judged on the pump bench's ``pump_direction`` row.
+     - CI time in the README.

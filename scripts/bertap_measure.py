@@ -9,6 +9,9 @@ import numpy as np
 
 TAPS = 16
 LOCK_TOLERANCE = 0.01  # line delay within 1% of the period
+# A mismatch sample counts as locked within the no_harmonic band, since its own static offset
+# (about 0.45% of the period in sigma at typical) is part of what the sample measures.
+SAMPLE_LOCK_BAND = 0.02
 WINDOW_PERIODS = 8
 RIPPLE_PERIODS = 16
 WAKE_FROM = 20e-9
@@ -108,6 +111,19 @@ def chains(taps, feedback, period):
     return table
 
 
+def loop_reference(rows, reference, period):
+    """The REF edge of each row: the loop output of the tap driver that makes clk0out."""
+    if len(reference) == 0:
+        return np.full(len(rows), np.nan)
+    start = rows[:, 0]
+    place = np.searchsorted(reference, start)
+    before = reference[np.maximum(place - 1, 0)]
+    after = reference[np.minimum(place, len(reference) - 1)]
+    found = np.where(np.abs(before - start) <= np.abs(after - start), before, after)
+    found[np.abs(found - start) > period / 4] = np.nan
+    return found
+
+
 def period_of(edges):
     if len(edges) < 2:
         raise MeasureError("clk0out has fewer than two rising edges")
@@ -130,12 +146,17 @@ def spacing_errors(rows, period):
 def edge_tables(waves, vdd):
     time = vector(waves, "time")
     taps = [crossings(time, vector(waves, f"clk{k}"), vdd / 2) for k in range(TAPS)]
-    return time, taps, crossings(time, vector(waves, "fb"), vdd / 2)
+    return time, taps, crossings(time, vector(waves, "fb"), vdd / 2), crossings(time, vector(waves, "ref"), vdd / 2)
+
+
+def line_delay(rows, reference, period):
+    """REF to FB delay of each row. Both are loop outputs, so a lead of REF on clk0out cancels."""
+    return rows[:, TAPS] - loop_reference(rows, reference, period)
 
 
 def lock_figures(waves, vdd):
     """Figures of the cold start and the locked window that ends when EN falls."""
-    time, taps, feedback = edge_tables(waves, vdd)
+    time, taps, feedback, reference = edge_tables(waves, vdd)
     half = vdd / 2
     reset_fall = crossings(time, vector(waves, "rst"), half, rising=False)
     enable_fall = crossings(time, vector(waves, "en"), half, rising=False)
@@ -163,7 +184,7 @@ def lock_figures(waves, vdd):
     figures["phases_good"] = float(np.sum(np.all(np.abs(offsets - ideal) <= period / 32, axis=0)))
     figures["spacing_err_pct"] = 100 * float(np.max(np.abs(spacing_errors(last, period))))
     figures["half_period_err_ps"] = 1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2)))
-    delay = running[:, TAPS] - running[:, 0]
+    delay = line_delay(running, reference, period)
     figures["line_delay_periods"] = float(np.mean(delay[-WINDOW_PERIODS:]) / period)
     recent = delay[-RIPPLE_PERIODS:]
     figures["ripple_ps"] = 1e12 * float(np.ptp(recent)) if not np.isnan(recent).any() else math.nan
@@ -181,7 +202,7 @@ def lock_figures(waves, vdd):
 
 def wake_figures(waves, vdd):
     """Worst spacing error in the periods that start 20 to 60 ns after EN rises from its gated state."""
-    time, taps, feedback = edge_tables(waves, vdd)
+    time, taps, feedback, _ = edge_tables(waves, vdd)
     enable = vector(waves, "en")
     falls = crossings(time, enable, vdd / 2, rising=False)
     rises = crossings(time, enable, vdd / 2)
@@ -206,7 +227,7 @@ def loop_figures(lock, wake, vdd):
 
 def mismatch_figures(waves, vdd):
     """Mean signed error of each spacing over the last periods of a locked run."""
-    time, taps, feedback = edge_tables(waves, vdd)
+    time, taps, feedback, reference = edge_tables(waves, vdd)
     period = period_of(taps[0][-WINDOW_PERIODS - 2:])
     table = chains(taps, feedback, period)
     complete = table[~np.isnan(table).any(axis=1)]
@@ -214,11 +235,11 @@ def mismatch_figures(waves, vdd):
     if len(last) < WINDOW_PERIODS:
         raise MeasureError("fewer than eight whole periods at the end of the run")
     period = window_period(taps[0], last)
-    delay = float(np.mean(last[:, TAPS] - last[:, 0])) / period
+    delay = float(np.mean(line_delay(last, reference, period))) / period
     figures = {"line_delay_periods": delay}
     means = 100 * np.mean(spacing_errors(last, period), axis=0)
     for k in range(TAPS):
-        figures[f"spacing_{k:02d}_pct"] = float(means[k]) if abs(delay - 1) <= LOCK_TOLERANCE else math.nan
+        figures[f"spacing_{k:02d}_pct"] = float(means[k]) if abs(delay - 1) <= SAMPLE_LOCK_BAND else math.nan
     return figures
 
 

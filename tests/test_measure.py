@@ -49,8 +49,9 @@ def level(time, moments, start):
     return np.interp(time, corners, levels)
 
 
-def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD / 2, stage=PERIOD / 16):
-    """Waves of a running core: clk0 edges every PERIOD, tap k k stages behind, fb delay(edge) behind clk0."""
+def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD / 2, stage=PERIOD / 16, ref_lead=0.0):
+    """Waves of a running core: clk0 edges every PERIOD, tap k k stages behind, REF ref_lead ahead of clk0
+    and fb delay(edge) behind REF."""
     tap_shift = tap_shift or {}
     wake_shift = wake_shift or {}
     time = np.arange(0, END, STEP)
@@ -61,7 +62,8 @@ def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD
     for k in range(measure.TAPS):
         shift = np.where(starts < WAKE, tap_shift.get(k, 0.0), wake_shift.get(k, 0.0))
         waves[f"v(clk{k})"] = clock(time, starts + k * stage + shift, high)
-    waves["v(fb)"] = clock(time, np.array([edge + delay(edge) for edge in starts]))
+    waves["v(ref)"] = clock(time, starts - ref_lead)
+    waves["v(fb)"] = clock(time, np.array([edge - ref_lead + delay(edge) for edge in starts]))
     waves["v(en)"] = level(time, [ENABLE_FALL, WAKE], VDD)
     waves["v(rst)"] = level(time, [RESET_FALL], VDD)
     return waves
@@ -87,6 +89,18 @@ def test_ideal_core(tmp_path):
     assert found["ripple_ps"] < 0.1
     assert found["duty_pct"] == pytest.approx(50, abs=0.1)
     assert found["wake_spacing_err_pct"] < 0.1
+
+
+@pytest.mark.parametrize("lead", [28e-12, -28e-12])
+def test_ref_lead_on_clk0_leaves_line_delay(tmp_path, lead):
+    found = figures(tmp_path, core(ref_lead=lead))
+    assert found["line_delay_periods"] == pytest.approx(1, abs=1e-4)
+    assert found["lock_ns"] == pytest.approx(figures(tmp_path, core())["lock_ns"], abs=1e-3)
+
+
+def test_line_delay_follows_fb_against_ref(tmp_path):
+    found = figures(tmp_path, core(ref_lead=28e-12, delay=lambda edge: PERIOD + 10e-12), bench="mismatch")
+    assert found["line_delay_periods"] == pytest.approx(1.005, abs=1e-4)
 
 
 def test_late_tap_moves_two_spacings(tmp_path):
@@ -147,9 +161,17 @@ def test_mismatch_signs(tmp_path):
     assert found["spacing_00_pct"] == pytest.approx(0, abs=0.05)
 
 
-def test_mismatch_unlocked_gives_no_spacing(tmp_path):
-    found = figures(tmp_path, core(delay=lambda edge: 1.1 * PERIOD), bench="mismatch")
+@pytest.mark.parametrize("delay", [1.025, 0.975, 1.1])
+def test_mismatch_unlocked_gives_no_spacing(tmp_path, delay):
+    found = figures(tmp_path, core(delay=lambda edge: delay * PERIOD), bench="mismatch")
     assert math.isnan(found["spacing_07_pct"])
+
+
+@pytest.mark.parametrize("delay", [1.015, 0.985])
+def test_mismatch_offset_sample_is_measured(tmp_path, delay):
+    found = figures(tmp_path, core(delay=lambda edge: delay * PERIOD), bench="mismatch")
+    assert found["line_delay_periods"] == pytest.approx(delay, abs=1e-4)
+    assert found["spacing_07_pct"] == pytest.approx(0, abs=0.05)
 
 
 def test_crossing_direction():
@@ -179,9 +201,10 @@ def test_text_file_fails(tmp_path):
     assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
 
 
-def test_missing_vector_fails(tmp_path):
+@pytest.mark.parametrize("name", ["v(fb)", "v(ref)"])
+def test_missing_vector_fails(tmp_path, name):
     waves = core()
-    del waves["v(fb)"]
+    del waves[name]
     path = tmp_path / "run.raw"
     write_raw(path, waves)
     assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1

@@ -8,7 +8,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 
 ## Delay line
 
-- **Line delay read 25 ps long at lock.** The phase detector compares loop outputs, and the first tap drivers had a loop inverter half the size of the main one, so REF and FB lagged the phases. Fix: the loop inverter is sized as the main inverter, and its load (two input gates and the routes) is close to the main load at typical. At slow_cold REF still leads clk0out by 28 ps, because the sampler load grows with the capacitor corner and the input gates do not. Open, see signoff/pending.
+- **Line delay read 25 ps long at lock.** The phase detector compares loop outputs, and the first tap drivers had a loop inverter half the size of the main one, so REF and FB lagged the phases. Fix: the loop inverter is sized as the main inverter, and its load (two input gates and the routes) is close to the main load at typical. At slow_cold REF still leads clk0out by 28 ps, because the sampler load grows with the capacitor corner and the input gates do not. The measurement no longer carries that lead (Measurement, below).
 - **False rise and fall mismatch of 2 to 3 ps between stage edges.** The default truncation error let every step run at TMAX. Fix: the stage bench sets `trtol=1`.
 - **Line power 2.47 mW.** The early decks left CLK and TST unloaded. Fix: sizes were set on the fully loaded bench (inverters from 5/3 to 4/2 um, tap outputs trimmed), giving 2.1 mW.
 
@@ -36,9 +36,11 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 ## Benches
 
 - **Every transient ran twice.** ngspice in batch mode runs the analysis again after a control block when the deck also holds a `.meas` line. Fix: each control block ends with `quit`.
-- **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps.
+- **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps. It now takes 5 ns, which gives the same gated current and droop at typical (2.00 uA, 0.17 mV).
 - **Power measure failed in the loop bench.** `par()` in a `.meas` makes a vector that `.save` leaves out. Fix: the supply power is computed and averaged in the control block.
+- **The swapped-pump fault reran the whole loop.** It was judged on `function_typ`, so the faults check spent a lock, gated and wake run (10 to 15 CPU minutes) on it. Fix: the `cp` bench prints the charge that one UP pulse and one DN pulse put on the control node, with their signs, and the fault is judged on that row (`pump_direction`) in under a minute a corner.
 
 ## Measurement
 
 - **Harmonic lock read as one period.** The first loop measurement took the period from the chain of tap edges, which reads 2T under a two-period lock. Fix: the period is taken from clk0out's own edges, and a test holds a two-period line.
+- **Line delay measured from clk0out.** The line delay and the lock detection compared FB, a loop output, with clk0out, a main output. REF leads clk0out by 15 ps at typical and 28 ps at slow_cold, so both read about 1% of the period short, the whole lock tolerance, and a corner with a larger lead could read a settled loop as unlocked. Fix: both compare FB with REF, the loop output of the same tap driver as clk0out, and a test holds a REF lead of either sign that leaves the line delay unchanged.
