@@ -150,6 +150,8 @@ those runs are in the README and in the make targets' output folders under ``bui
        120 minutes that CI may take.
      - moderate
      - The configurations run side by side, the core stays gated while RST is high, the locked
-       window ends where the lock-time limit and the ripple window end, and the swapped-pump
-       fault is judged on the pump bench's ``pump_direction`` row.
+       window ends where the lock-time limit and the ripple window end, each mismatch sample
+       ends at 100 ns, and the swapped-pump fault is judged on the pump bench's
+       ``pump_direction`` row. CI then took 19 minutes and 123 CPU minutes, 65% of the same run
+       of the earlier tree against an aim of 60% (listed).
      - CI time in the README.

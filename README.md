@@ -51,52 +51,67 @@ EN low stops it and holds the loop.
 ## Results
 
 All figures below come from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), in `signoff run signoff/bertap.toml` and `signoff run
-signoff/crossings.toml` on this tree. Each is the worst over the row's corners: typical (tt,
-1.80 V, 27 C), slow (ss, 1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V,
--40 C) and fast_hot (ff, 1.98 V, 125 C), with the passives following the transistors.
+wire loads, no layout), in the clean-clone CI run of this tree's benches (commit deb5790, under
+CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C), slow (ss,
+1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V,
+125 C), with the passives following the transistors.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | ring_freq_typ | 475 to 525 MHz | 506.7 MHz | typical | met |
-| ring_freq | 300 to 800 MHz | 354.6 to 693.3 MHz | slow_cold | met |
+| ring_freq | 300 to 800 MHz | 354.5 to 693.4 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
 | spacing | 12% of T/16 | 6.57% | slow | met |
 | half_period | 10 ps | 5.66 ps | slow | met |
-| lock_time | 200 ns | 50.3 ns (17.4 at fast) | slow | met |
-| no_harmonic | 0.98 to 1.02 periods | 0.992 to 1.003 | slow_cold | met |
-| loop_ripple | 5 ps | 3.60 ps | slow_cold | met |
+| lock_time | 200 ns | 55.0 ns (18.3 at fast) | slow_cold | met |
+| no_harmonic | 0.98 to 1.02 periods | 0.998 to 1.004 | slow | met |
+| loop_ripple | 5 ps | 3.90 ps | slow_cold | met |
 | power_typ | 4 mW | 3.62 mW | typical | met |
 | cp_amp_phase_margin | 60 deg | 87.8 deg | fast_hot | met |
-| wake | 12% of T/16 | 22.6% (13.3% at typical) | slow | unmet |
+| wake | 12% of T/16 | 22.5% (13.4% at typical) | slow | unmet |
 | gated_current | 15 uA | 41.7 uA | fast_hot | unmet |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.93% to 3.21%, seven rows above 3% | typical, 20 samples | unmet |
-| mismatch_spacing_15 | sigma 3% of T/16 | 7.62% | typical, 20 samples | unmet |
-| line_min (project row) | 0.8 periods | 0.594 | fast_hot | met |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.94% to 3.17%, seven rows above 3% | typical, 20 samples | unmet |
+| mismatch_spacing_15 | sigma 3% of T/16 | 7.53% | typical, 20 samples | unmet |
+| line_min (project row) | 0.8 periods | 0.596 | fast_hot | met |
+| pump_direction (project row) | at least 5 fC | 14.4 fC (20.5 at typical) | slow | met |
 | spacing_stretch | 6% | 6.57% | slow | stretch, missed |
-| duty_stretch | 47% to 53% | 48.55% to 49.95% | slow_cold | stretch, met |
+| duty_stretch | 47% to 53% | 48.56% to 49.95% | slow_cold | stretch, met |
 | model_ring_freq, logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 538 MHz and the shortest
 line is 0.43 to 0.68 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.008
-periods with all 16 phases in their slots, but misses the spacing (12.5%), half-period (10.6 ps)
-and wake (19.3%) limits there. Both planted faults (pump UP and DN swapped, ring resistor length
-slip) are caught.
+periods with all 16 phases in their slots, but misses the spacing (12.5%), half-period (10.9 ps)
+and wake (20.5%) limits there. Both planted faults (the pump's UP and DN swapped in its port
+list, a ring resistor length slip) are caught.
+
+The line delay (`no_harmonic`) and the lock detection compare FB with REF, two loop outputs of
+identical tap drivers. Until 987ca01 they compared FB with clk0out, which REF leads by 6.5 ps at
+typical and 31 ps at slow_cold, so those figures read low by up to 1.1% of the period. Against the
+clean-clone run of 987ca01 on the same machine, these figures moved:
+
+- `no_harmonic` from 0.992 to 1.003 periods to 0.998 to 1.004;
+- `lock_time` at slow_cold from 49.4 to 55.0 ns, and at slow from 50.3 to 44.4 ns;
+- `loop_ripple` at slow_cold from 3.60 to 3.90 ps, since REF's own edge now enters it;
+- `spacing` at slow_cold from 4.50% to 5.14% and `half_period` there from 3.70 to 4.58 ps, since
+  the measured window now ends 248 ns after RST instead of 300 ns;
+- the mismatch sigmas by up to 0.07% of T/16 either way, since each sample now ends at 100 ns
+  instead of 200 ns. Spacings 2 and 3 read 2.98% and stay met; no row changed state.
+
+The pump bench (`cp`) puts one 200 ps UP pulse and then one 200 ps DN pulse on the control node
+held at 1.0 V. `pump_direction` is the smaller of the charge added by the first and the charge
+taken by the second, 14.4 fC at slow to 26.9 fC at fast; with UP and DN swapped it reads
+-20.9 fC at typical.
 
 Every unmet row is in signoff/pending with its cause, as are the parts not built yet: the drawn
 line, the behavioural model, the test logic with its flow, the datasheet and two planted faults.
 
-The typical figures that the rows do not judge: lock in 34.7 ns, spacing error 4.1%, half-period
-error 2.3 ps, duty cycle 49.3%, gated current 2.0 uA, and the control voltage held within 0.2 mV
+The typical figures that the rows do not judge: lock in 31.8 ns, spacing error 4.5%, half-period
+error 2.5 ps, duty cycle 49.3%, gated current 2.0 uA, and the control voltage held within 0.2 mV
 over the 5 us gated interval. Each block's share of the power is under Review runs.
-
-One `loop` run (lock, 5 us gated, wake) takes 10 to 20 CPU minutes by corner (14.4 at typical),
-more than the 8 minutes that the plan allowed, because every step of the 900-device core costs
-about 9 ms. `.ci/run` on a clean clone took 36 minutes of wall time (153 CPU minutes) on 8 cores.
 
 ## Review runs
 
-These make targets run outside CI. Their figures are from the schematic.
+These make targets run outside CI. Their figures are from the schematic, on 987ca01 or an earlier tree, with the line delay still measured from clk0out.
 
 | Target | Case | Result |
 |---|---|---|
@@ -111,6 +126,22 @@ These make targets run outside CI. Their figures are from the schematic.
 The hold run shows that the wake row is not limited by the hold: the spacing at wake hardly moves
 between 0 and 2 nA of leakage. The pump's bias takes 25 to 34 ns to settle after CPEN rises, so
 the loop has little gain in the first 20 ns.
+
+## CI
+
+`.ci/run` runs the unit tests, then `signoff run` on each configuration in signoff/, side by
+side, and prints signoff/pending. On a clean clone of deb5790 with an empty HOME it took
+19.0 minutes of wall time and 123.1 CPU minutes on 8 cores, and both configurations ended
+SIGNOFF OPEN. The same run of 987ca01 on this machine took 56.1 minutes and 189.3 CPU minutes,
+though other design runs shared the cores for part of it, so its wall time reads long. The CPU
+time is 65% of 987ca01's, short of the aim of 60%, and is listed in signoff/pending.
+
+Most of the CPU time goes to the six `loop` runs (lock, 5 us gated and wake), 9 to 15 CPU
+minutes each, of which the lock transient takes four fifths, and to the 20 mismatch samples of
+about 1.8 CPU minutes each. The lock transient ends where the lock-time limit and the ripple
+window need it: RST falls at 52 ns, EN falls 248 ns later, and the core stays gated while RST is
+high. Its edges need a tight truncation error (`trtol=1`): with `trtol=2` the lock run took 28%
+fewer steps, but the ripple at slow_cold read 23 ps against 3.9 ps.
 
 ## Use
 
