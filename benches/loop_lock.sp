@@ -13,7 +13,7 @@ vreset reset_source 0 pwl(0 {vdd} 52n {vdd} 52.1n 0)
 
 * Edges within 0.4% of a 5 ps step at a third of its cost.
 .options klu trtol=1
-.save v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(xcore.fb) v(xcore.ref) v(en) v(rst) v(supply) i(vsupply)
+.save v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(xcore.fb) v(xcore.ref) v(xcore.vctrl) v(xcore.hold) v(en) v(rst) v(supply) i(vsupply)
 .tran 2p 320n 0 50p
 
 .control
@@ -25,7 +25,9 @@ let power_mw = 1000*power_w
 echo "power_mw = $&power_mw"
 let fb = v(xcore.fb)
 let ref = v(xcore.ref)
-write lock.raw v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) fb ref v(en) v(rst)
+let vctrl = v(xcore.vctrl)
+let hold = v(xcore.hold)
+write lock.raw v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) fb ref vctrl hold v(en) v(rst)
 wrnodev lock.ic
 quit
 .endc

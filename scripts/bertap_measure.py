@@ -16,6 +16,9 @@ WINDOW_PERIODS = 8
 RIPPLE_PERIODS = 16
 WAKE_FROM = 20e-9
 WAKE_TO = 60e-9
+GATE_STEP_AT = 10e-9   # gating step: VCTRL this long after EN falls, against VCTRL as EN falls
+WAKE_STEP_AT = 20e-9   # wake step: VCTRL this long after EN rises, against VCTRL as EN rises
+STEP_SPAN = 2e-9       # each VCTRL reading is a mean over this span, to average out pump pulses
 
 
 class MeasureError(Exception):
@@ -154,6 +157,17 @@ def line_delay(rows, reference, period):
     return rows[:, TAPS] - loop_reference(rows, reference, period)
 
 
+def mean_over(time, value, start, stop):
+    """Time-weighted mean from start to stop. The simulator's steps crowd around edges and pump
+    pulses, so a plain mean of the samples would weight those moments many times over."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(moments, time, value)
+    return float(np.sum(np.diff(moments) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
 def lock_figures(waves, vdd):
     """Figures of the cold start and the locked window that ends when EN falls."""
     time, taps, feedback, reference = edge_tables(waves, vdd)
@@ -168,7 +182,13 @@ def lock_figures(waves, vdd):
         raise MeasureError("EN never falls after RST")
     stopped = enable_fall[0]
 
-    figures = {}
+    control = vector(waves, "vctrl")
+    hold = vector(waves, "hold")
+    if time[-1] < stopped + GATE_STEP_AT + STEP_SPAN / 2:
+        raise MeasureError("the locked run ends too soon after EN falls for the gating step")
+    locked = mean_over(time, control, stopped - STEP_SPAN, stopped)
+    gated = mean_over(time, control, stopped + GATE_STEP_AT - STEP_SPAN / 2, stopped + GATE_STEP_AT + STEP_SPAN / 2)
+    figures = {"gate_step_mv": 1e3 * abs(gated - locked)}
     locked_edges = taps[0][(taps[0] >= released) & (taps[0] < stopped)]
     period = period_of(locked_edges[-WINDOW_PERIODS - 1:])
     table = chains(taps, feedback, period)
@@ -176,8 +196,9 @@ def lock_figures(waves, vdd):
     complete = running[~np.isnan(running).any(axis=1)]
     last = complete[-WINDOW_PERIODS:]
     if len(last) < WINDOW_PERIODS:
-        return dict(phases_good=0.0, spacing_err_pct=math.nan, half_period_err_ps=math.nan,
-                    line_delay_periods=math.nan, ripple_ps=math.nan, lock_ns=math.nan, duty_pct=math.nan)
+        return figures | dict(phases_good=0.0, spacing_err_pct=math.nan, half_period_err_ps=math.nan,
+                              line_delay_periods=math.nan, ripple_ps=math.nan, lock_ns=math.nan,
+                              duty_pct=math.nan, hold_offset_mv=math.nan)
     period = window_period(taps[0], last)
     offsets = last[:, :TAPS] - last[:, [0]]
     ideal = np.arange(TAPS) * period / TAPS
@@ -187,6 +208,8 @@ def lock_figures(waves, vdd):
     delay = line_delay(running, reference, period)
     figures["line_delay_periods"] = float(np.mean(delay[-WINDOW_PERIODS:]) / period)
     recent = delay[-RIPPLE_PERIODS:]
+    window_start = running[-RIPPLE_PERIODS:][0, 0]
+    figures["hold_offset_mv"] = 1e3 * abs(mean_over(time, hold - control, window_start, stopped))
     figures["ripple_ps"] = 1e12 * float(np.ptp(recent)) if not np.isnan(recent).any() else math.nan
     outside = np.nonzero(~(np.abs(delay / period - 1) <= LOCK_TOLERANCE))[0]
     if len(outside) == 0:
@@ -210,15 +233,22 @@ def wake_figures(waves, vdd):
     if len(rises) == 0:
         raise MeasureError("EN never rises from its gated state")
     woken = rises[0]
+    control = vector(waves, "vctrl")
+    if time[-1] < woken + WAKE_STEP_AT + STEP_SPAN / 2:
+        raise MeasureError("the wake run ends too soon after EN rises for the wake step")
+    gated = float(np.interp(woken, time, control))
+    later = mean_over(time, control, woken + WAKE_STEP_AT - STEP_SPAN / 2, woken + WAKE_STEP_AT + STEP_SPAN / 2)
+    figures = {"wake_step_mv": 1e3 * abs(later - gated)}
     if len(taps[0]) < 2:
-        return dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
+        return figures | dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
     table = chains(taps, feedback, period_of(taps[0][-WINDOW_PERIODS:]))
     wake = table[(table[:, 0] >= woken + WAKE_FROM) & (table[:, 0] <= woken + WAKE_TO)]
     if len(wake) == 0 or np.isnan(wake).any():
-        return dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
+        return figures | dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)
     edges = taps[0][taps[0] >= woken + WAKE_FROM]
     errors = np.abs(spacing_errors(wake, period_of(edges[:len(wake) + 1])))
-    return dict(wake_spacing_err_pct=100 * float(np.max(errors)), wake_spacing15_err_pct=100 * float(np.max(errors[:, TAPS - 1])))
+    return figures | dict(wake_spacing_err_pct=100 * float(np.max(errors)),
+                          wake_spacing15_err_pct=100 * float(np.max(errors[:, TAPS - 1])))
 
 
 def loop_figures(lock, wake, vdd):

@@ -49,7 +49,16 @@ def level(time, moments, start):
     return np.interp(time, corners, levels)
 
 
-def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD / 2, stage=PERIOD / 16, ref_lead=0.0):
+def control(time, steps, start=0.9):
+    """A control voltage that moves by each (moment, volts) step, with a 1 ns ramp."""
+    value = np.full(len(time), start)
+    for moment, volts in steps:
+        value += volts * np.clip((time - moment) / 1e-9, 0, 1)
+    return value
+
+
+def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD / 2, stage=PERIOD / 16, ref_lead=0.0,
+         steps=(), hold_offset=0.0):
     """Waves of a running core: clk0 edges every PERIOD, tap k k stages behind, REF ref_lead ahead of clk0
     and fb delay(edge) behind REF."""
     tap_shift = tap_shift or {}
@@ -64,6 +73,8 @@ def core(tap_shift=None, delay=lambda edge: PERIOD, wake_shift=None, high=PERIOD
         waves[f"v(clk{k})"] = clock(time, starts + k * stage + shift, high)
     waves["v(ref)"] = clock(time, starts - ref_lead)
     waves["v(fb)"] = clock(time, np.array([edge - ref_lead + delay(edge) for edge in starts]))
+    waves["v(vctrl)"] = control(time, steps)
+    waves["v(hold)"] = waves["v(vctrl)"] + hold_offset
     waves["v(en)"] = level(time, [ENABLE_FALL, WAKE], VDD)
     waves["v(rst)"] = level(time, [RESET_FALL], VDD)
     return waves
@@ -101,6 +112,48 @@ def test_ref_lead_on_clk0_leaves_line_delay(tmp_path, lead):
 def test_line_delay_follows_fb_against_ref(tmp_path):
     found = figures(tmp_path, core(ref_lead=28e-12, delay=lambda edge: PERIOD + 10e-12), bench="mismatch")
     assert found["line_delay_periods"] == pytest.approx(1.005, abs=1e-4)
+
+
+def test_gate_and_wake_steps(tmp_path):
+    steps = [(ENABLE_FALL + 3e-9, 0.4e-3), (WAKE + 5e-9, -1.2e-3), (WAKE + 30e-9, 5e-3)]
+    found = figures(tmp_path, core(steps=steps))
+    assert found["gate_step_mv"] == pytest.approx(0.4, abs=0.01)
+    assert found["wake_step_mv"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steps_are_magnitudes(tmp_path, sign):
+    found = figures(tmp_path, core(steps=[(ENABLE_FALL + 3e-9, sign * 0.3e-3), (WAKE + 5e-9, sign * 0.7e-3)]))
+    assert found["gate_step_mv"] == pytest.approx(0.3, abs=0.01)
+    assert found["wake_step_mv"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_step_after_its_moment_is_not_counted(tmp_path):
+    found = figures(tmp_path, core(steps=[(ENABLE_FALL + 15e-9, 2e-3), (WAKE + 25e-9, 2e-3)]))
+    assert found["gate_step_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["wake_step_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_steps_weigh_time_not_samples():
+    """A 100 ps spike of 10 mV sampled at 1 fs, with the level unchanged, reads as its time share
+    of the 2 ns span (0.5 mV), not as the share of samples that the dense steps give it (about 100%)."""
+    coarse = np.arange(0, 20e-9, 10e-12)
+    dense = np.arange(10e-9, 10.1e-9, 1e-15)
+    time = np.union1d(coarse, dense)
+    value = np.where((time >= 10e-9) & (time < 10.1e-9), 0.91, 0.90)
+    assert measure.mean_over(time, value, 9e-9, 11e-9) == pytest.approx(0.9005, abs=1e-4)
+
+
+def test_mean_outside_the_run_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, np.zeros(len(time)), 9e-9, 11e-9)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -3e-3])
+def test_hold_offset(tmp_path, offset):
+    found = figures(tmp_path, core(hold_offset=offset))
+    assert found["hold_offset_mv"] == pytest.approx(abs(offset) * 1e3, abs=1e-3)
 
 
 def test_late_tap_moves_two_spacings(tmp_path):
@@ -201,7 +254,7 @@ def test_text_file_fails(tmp_path):
     assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 1
 
 
-@pytest.mark.parametrize("name", ["v(fb)", "v(ref)"])
+@pytest.mark.parametrize("name", ["v(fb)", "v(ref)", "v(vctrl)", "v(hold)"])
 def test_missing_vector_fails(tmp_path, name):
     waves = core()
     del waves[name]
@@ -238,5 +291,6 @@ def test_printed_names(tmp_path, capsys):
     assert measure.main(["loop", str(path), str(path), "--vdd", "1.8"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert {"phases_good", "spacing_err_pct", "half_period_err_ps", "lock_ns", "line_delay_periods",
-            "ripple_ps", "duty_pct", "wake_spacing_err_pct"} <= set(printed)
+            "ripple_ps", "duty_pct", "wake_spacing_err_pct", "gate_step_mv", "wake_step_mv",
+            "hold_offset_mv"} <= set(printed)
     assert struct.calcsize("<d") == 8
