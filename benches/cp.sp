@@ -16,7 +16,7 @@ rdn dn_s dn 1k
 rdnb dnb_s dnb 1k
 ren en_s en 1k
 rbst bst_s bst 1k
-xcp up upb dn dnb en bst vctrl hold hold vdd 0 bertap_cp
+xcp up upb dn dnb en en bst vctrl hold hold vdd 0 bertap_cp
 xctrl vctrl 0 hold vdd 0 bertap_ctrl
 
 .control
@@ -90,17 +90,28 @@ print iup_boost_ua
 alter vbst dc=0
 
 * DIRECTION: ONE 200 PS UP PULSE, THEN ONE DN PULSE
+* At control voltages across the lock points of the corners and crossings (0.80 to 0.95 V).
 alter @vup[pulse] = [ 0 $vdv 2n 50p 50p 200p 100n ]
 alter @vupb[pulse] = [ $vdv 0 2n 50p 50p 200p 100n ]
 alter @vdn[pulse] = [ 0 $vdv 6n 50p 50p 200p 100n ]
 alter @vdnb[pulse] = [ $vdv 0 6n 50p 50p 200p 100n ]
-tran 1p 10n 0 10p
-meas tran up_charge integ i(vctrl) from=1.5n to=5.5n
-meas tran down_charge integ i(vctrl) from=5.5n to=9.5n
-let up_charge_fc = up_charge*1e15
-let down_charge_fc = down_charge*1e15
-let pump_direction_fc = min(up_charge_fc, -down_charge_fc)
-print up_charge_fc down_charge_fc pump_direction_fc
+set pdir = 1e6
+foreach mv 800 900 1000
+  let vcv = $mv/1000
+  alter vctrl dc=$&vcv
+  tran 1p 10n 0 10p
+  meas tran up_charge integ i(vctrl) from=1.5n to=5.5n
+  meas tran down_charge integ i(vctrl) from=5.5n to=9.5n
+  let up_fc = up_charge*1e15
+  let down_fc = down_charge*1e15
+  echo "up_charge_fc_$mv = $&up_fc"
+  echo "down_charge_fc_$mv = $&down_fc"
+  let pd = min($pdir, min(up_fc, -down_fc))
+  set pdir = $&pd
+end
+alter vctrl dc=1.0
+let pump_direction_fc = $pdir
+print pump_direction_fc
 alter @vup[pulse] = [ 0 0 0 100p 100p 1 2 ]
 alter @vupb[pulse] = [ $vdv $vdv 0 100p 100p 1 2 ]
 alter @vdn[pulse] = [ 0 0 0 100p 100p 1 2 ]

@@ -27,7 +27,7 @@ ren en_source en 1k
 rboost boost_source boost 1k
 rreset reset_source reset 1k
 
-xcp up upb dn dnb en boost vctrl hold sense vdd 0 bertap_cp
+xcp up upb dn dnb en en boost vctrl hold sense vdd 0 bertap_cp
 xctrl vctrl reset hold vdd 0 bertap_ctrl
 Cwire_hold hold 0 10f
 

@@ -27,7 +27,7 @@ rup up_s up 1k
 rupb upb_s upb 1k
 rbst bst_s bst 1k
 
-xcp up upb dn dnb en bst vctrl hold hold vdd 0 bertap_cp
+xcp up upb dn dnb en en bst vctrl hold hold vdd 0 bertap_cp
 xctrl vctrl rst hold vdd 0 bertap_ctrl
 .ic v(vctrl)=0
 

@@ -73,9 +73,10 @@ Xdup upsrc up vdd 0 lockctl_bench_drv
 Xddn dnsrc dn vdd 0 lockctl_bench_drv
 
 * DUT AND LOADS
-Xdut en rst ref mid up dn arm cpen boost rstc vdd 0 bertap_lockctl
+Xdut en rst ref mid up dn arm cpen bias boost rstc vdd 0 bertap_lockctl
 Xarmload arm vdd 0 lockctl_bench_armload
 Ccpen cpen 0 10f
+Cbias bias 0 10f
 Cboost boost 0 10f
 Crstc rstc 0 10f
 

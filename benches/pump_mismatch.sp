@@ -17,7 +17,7 @@ rdn dn_s dn 1k
 rdnb dnb_s dnb 1k
 ren en_s en 1k
 rbst bst_s bst 1k
-xcp up upb dn dnb en bst vctrl hold hold vdd 0 bertap_cp
+xcp up upb dn dnb en en bst vctrl hold hold vdd 0 bertap_cp
 xctrl vctrl 0 hold vdd 0 bertap_ctrl
 
 .control

@@ -17,8 +17,8 @@ Xline line_in vctrl CLK0 CLK1 CLK2 CLK3 CLK4 CLK5 CLK6 CLK7 CLK8 CLK9 CLK10 CLK1
 
 * LOOP
 Xpfd ref fb arm up upb dn dnb VDD VSS bertap_pfd
-Xlockctl EN RST ref mid up dn arm cpen boost rstc VDD VSS bertap_lockctl
-Xcp up upb dn dnb cpen boost vctrl hold hold VDD VSS bertap_cp
+Xlockctl EN RST ref mid up dn arm cpen bias boost rstc VDD VSS bertap_lockctl
+Xcp up upb dn dnb cpen bias boost vctrl hold hold VDD VSS bertap_cp
 Xctrl vctrl rstc hold VDD VSS bertap_ctrl
 
 * ROUTES
@@ -33,6 +33,7 @@ Cwire_dn dn VSS 3f
 Cwire_dnb dnb VSS 3f
 Cwire_arm arm VSS 3f
 Cwire_cpen cpen VSS 3f
+Cwire_bias bias VSS 3f
 Cwire_boost boost VSS 3f
 Cwire_rstc rstc VSS 5f
 Cwire_vctrl vctrl VSS 20f $ runs along the whole line

@@ -22,7 +22,7 @@ Cwire_out OUT VSS 1f $ stage node route
 * is set to bring the clock duty back to 50% at the lock point.
 .subckt bertap_dline_tap IN MAIN TEST LOOP VDD VSS
 XM1 DRIVE IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at least 1 um for mismatch, least stage load
-XM2 DRIVE IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at least 1 um for mismatch, least stage load
+XM2 DRIVE IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts every rising clock; 2 um for mismatch, since the tap drivers carried about 60% of the spacing variance (adjacent spacings correlated at -0.31 over 20 samples)
 XM3 MAIN DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ sampler and route, ratio sets the duty
 XM4 MAIN DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sampler and route, ratio sets the duty
 XM5 TEST DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one flip-flop D pin

@@ -1,4 +1,4 @@
-.subckt bertap_lockctl EN RST REF MID UP DN ARM CPEN BOOST RSTC VDD VSS
+.subckt bertap_lockctl EN RST REF MID UP DN ARM CPEN BIAS BOOST RSTC VDD VSS
 
 * INPUT GATES
 Xinen EN enb VDD VSS bertap_lockctl_inv
@@ -32,6 +32,9 @@ Xarm done midb clrb ARM armb VDD VSS bertap_lockctl_armff
 * CHARGE PUMP ENABLE
 Xcpen1 clrb cpenb VDD VSS bertap_lockctl_inv
 Xcpen2 cpenb CPEN VDD VSS bertap_lockctl_invbig
+* The pump's bias runs while CPEN or RST is high, so it settles during the power-up reset.
+* It falls with CPEN, one gate after cpenb.
+Xbias cpenb rstb BIAS VDD VSS bertap_lockctl_nand2
 
 * LOST-LOCK RECOVERY
 * A second REF edge after the count, before the MID edge arms, trips the

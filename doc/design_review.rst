@@ -155,3 +155,41 @@ those runs are in the README and in the make targets' output folders under ``bui
        ``pump_direction`` row. CI then took 19 minutes and 123 CPU minutes, 65% of the same run
        of the earlier tree against an aim of 60% (listed).
      - CI time in the README.
+   * - L3
+     - At wake the pump's mirror gate buses, floating while gated, restarted unbalanced: HOLD fell
+       42 mV and the loop pulled VCTRL 4.6 mV low within 20 ns of enable at slow, and spacing 15
+       read 22.5% of T/16 against 12%.
+     - serious
+     - Every bias branch is cut while gated so the buses keep their values, and a latch keeps
+       the steering switches on HOLD until the bias has settled. A BIAS input (CPEN or RST)
+       lets the bias settle during the power-up reset, and an nfet on VCTRL cancels the line's
+       own gate-charge step at gating and wake.
+     - ``wake``, ``gate_step`` and ``wake_step`` from ``loop`` at five corners and at ss,
+       1.62 V, -40 C with low passives; ``gated_droop_mv`` printed apart.
+   * - L4
+     - HOLD sat 14 mV above VCTRL while locked at slow (16.5 mV at fast_hot), so each switch
+       event moved about 1.4 fC onto VCTRL, which the loop cancelled with a phase offset of
+       about ten picoseconds.
+     - moderate
+     - A cascoded current-mirror buffer with 2 pF on HOLD and its input's channel charge
+       cancelled at gating.
+     - ``hold_offset`` from ``loop`` at five corners and at the slow cold crossing;
+       ``cp_amp_phase_margin``.
+   * - L5
+     - At ss, 1.62 V, -40 C with low passives VCTRL locks near 0.94 V, where the DN steering
+       nfets had little overdrive, and the mirrors paired unequal lengths; spacing 15 read 12.5%
+       there and -6.6% at slow.
+     - serious
+     - Transmission-gate steering, mirrors of one unit length with integer ratios, and four
+       units a side so the loop gain per comparison stays below the chatter seen with eight.
+     - ``spacing`` and ``half_period`` from ``loop`` at five corners and at the slow cold
+       crossing, ``loop_ripple`` at five corners; ``pump_direction`` from ``cp`` at 0.8, 0.9
+       and 1.0 V.
+   * - L6
+     - Seven mismatch rows read 3.04 to 3.21% of T/16 against 3%. Adjacent spacings correlated
+       at -0.31, so single tap drivers, not stages, carried about 60% of the variance, and
+       every rising clock starts at a 1/0.15 um nfet with a sigma VT of about 20 mV.
+     - serious
+     - The tap driver's input nfet at 2/0.15 um.
+     - ``mismatch_spacing_00`` to ``_14`` (20 samples at typical); ``power_typ``;
+       ``line_min`` in both configurations.

@@ -18,7 +18,8 @@ phases are right again a few periods after enable.
                                             loop ──>  REF  (MID at TD8)      FB
                                                         │                     │
  EN, RST ──> [lockctl] ──ARM──> [PFD] <─────────────────┴─────────────────────┘
-                 │ CPEN BOOST RSTC   │ UP UPB DN DNB
+                 │ CPEN BIAS BOOST   │ UP UPB DN DNB
+                 │ RSTC              │
                  v                   v
                [ctrl: 2 pF MIM, reset T-switch] <── VCTRL, HOLD ── [pump + hold buffer]
 ```
@@ -39,14 +40,17 @@ periods.
 | Isolation buffer | circuits/bertap_isobuf.spice | IN OUT VDD VSS |
 | Delay line and tap drivers | circuits/bertap_dline.spice | IN VCTRL CLK0..CLK15 TST0..TST15 REF MID FB VDD VSS |
 | Phase detector | circuits/bertap_pfd.spice | REF FB ARM UP UPB DN DNB VDD VSS |
-| Lock control | circuits/bertap_lockctl.spice | EN RST REF MID UP DN ARM CPEN BOOST RSTC VDD VSS |
-| Charge pump and hold buffer | circuits/bertap_cp.spice | UP UPB DN DNB CPEN BOOST VCTRL HOLD SENSE VDD VSS |
+| Lock control | circuits/bertap_lockctl.spice | EN RST REF MID UP DN ARM CPEN BIAS BOOST RSTC VDD VSS |
+| Charge pump and hold buffer | circuits/bertap_cp.spice | UP UPB DN DNB CPEN BIAS BOOST VCTRL HOLD SENSE VDD VSS |
 | Control node | circuits/bertap_ctrl.spice | VCTRL RSTC HOLD VDD VSS |
 | Top | circuits/bertap.spice | EN RST CLK0..CLK15 TST0..TST15 VDD VSS |
 
 RST must be held high for at least 50 ns after power-up. It pulls the control node to VDD, the
-shortest line delay, and the loop then locks within the lock-time row below. EN high runs the ring,
-EN low stops it and holds the loop.
+shortest line delay, and lets the pump's bias and hold buffer settle (BIAS is CPEN or RST); the
+loop then locks within the lock-time row below. EN high runs the ring, EN low stops it and holds
+the loop: the pump's steering switches go back to HOLD two gates after CPEN falls, its bias is cut
+four gates later with every mirror gate bus holding its value, and at wake the switches wait on
+HOLD until the bias has settled.
 
 ## Results
 
@@ -59,73 +63,78 @@ CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C),
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | ring_freq_typ | 475 to 525 MHz | 506.7 MHz | typical | met |
-| ring_freq | 300 to 800 MHz | 354.5 to 693.4 MHz | slow_cold | met |
+| ring_freq | 300 to 800 MHz | 354.5 to 693.9 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
-| spacing | 12% of T/16 | 6.57% | slow | met |
-| half_period | 10 ps | 5.66 ps | slow | met |
-| lock_time | 200 ns | 55.0 ns (18.3 at fast) | slow_cold | met |
-| no_harmonic | 0.98 to 1.02 periods | 0.998 to 1.004 | slow | met |
-| loop_ripple | 5 ps | 3.90 ps | slow_cold | met |
-| power_typ | 4 mW | 3.62 mW | typical | met |
-| cp_amp_phase_margin | 60 deg | 87.8 deg | fast_hot | met |
-| wake | 12% of T/16 | 22.5% (13.4% at typical) | slow | unmet |
-| gated_current | 15 uA | 41.7 uA | fast_hot | unmet |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.94% to 3.17%, seven rows above 3% | typical, 20 samples | unmet |
-| mismatch_spacing_15 | sigma 3% of T/16 | 7.53% | typical, 20 samples | unmet |
-| line_min (project row) | 0.8 periods | 0.596 | fast_hot | met |
-| pump_direction (project row) | at least 5 fC | 14.4 fC (20.5 at typical) | slow | met |
-| spacing_stretch | 6% | 6.57% | slow | stretch, missed |
-| duty_stretch | 47% to 53% | 48.56% to 49.95% | slow_cold | stretch, met |
+| spacing | 12% of T/16 | 7.14% | fast | met |
+| half_period | 10 ps | 5.49 ps | slow_cold | met |
+| lock_time | 200 ns | 71.3 ns (39.8 at fast) | slow | met |
+| no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
+| loop_ripple | 5 ps | 3.16 ps | slow_cold | met |
+| power_typ | 4 mW | 3.797 mW | typical | met |
+| cp_amp_phase_margin | 60 deg | 67.2 deg | fast | met |
+| wake | 12% of T/16 | 7.37% (3.76% at typical) | fast | met |
+| gated_current | 15 uA | 39.5 uA | fast_hot | unmet |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.33% to 2.77% | typical, 20 samples | met |
+| mismatch_spacing_15 | sigma 3% of T/16 | 7.78% | typical, 20 samples | unmet |
+| line_min (project row) | 0.8 periods | 0.615 | fast_hot | met |
+| pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
+| gate_step (project row) | 0.5 mV | 0.39 mV | fast_hot | met |
+| wake_step (project row) | 0.5 mV | 0.41 mV | fast_hot | met |
+| hold_offset (project row) | 2 mV | 0.81 mV | slow_cold | met |
+| spacing_stretch | 6% | 7.14% | fast | stretch, missed |
+| duty_stretch | 47% to 53% | 50.06% to 51.55% | fast | stretch, met |
 | model_ring_freq, logic_*, flow_* | | not built yet | | pending |
 
-At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 538 MHz and the shortest
-line is 0.43 to 0.68 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.008
-periods with all 16 phases in their slots, but misses the spacing (12.5%), half-period (10.9 ps)
-and wake (20.5%) limits there. Both planted faults (the pump's UP and DN swapped in its port
-list, a ring resistor length slip) are caught.
+At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
+line is 0.45 to 0.72 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.003
+periods with all 16 phases in their slots; the spacing (5.91%), half-period (4.33 ps), wake
+(6.92%) and HOLD offset (0.86 mV) rows are met there, and the gating and wake steps (0.56 and 0.69 mV against 0.5 mV)
+are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
+resistor length slip) are caught.
 
 The line delay (`no_harmonic`) and the lock detection compare FB with REF, two loop outputs of
-identical tap drivers. Until 987ca01 they compared FB with clk0out, which REF leads by 6.5 ps at
-typical and 31 ps at slow_cold, so those figures read low by up to 1.1% of the period. Against the
-clean-clone run of 987ca01 on the same machine, these figures moved:
-
-- `no_harmonic` from 0.992 to 1.003 periods to 0.998 to 1.004;
-- `lock_time` at slow_cold from 49.4 to 55.0 ns, and at slow from 50.3 to 44.4 ns;
-- `loop_ripple` at slow_cold from 3.60 to 3.90 ps, since REF's own edge now enters it;
-- `spacing` at slow_cold from 4.50% to 5.14% and `half_period` there from 3.70 to 4.58 ps, since
-  the measured window now ends 248 ns after RST instead of 300 ns;
-- the mismatch sigmas by up to 0.07% of T/16 either way, since each sample now ends at 100 ns
-  instead of 200 ns. Spacings 2 and 3 read 2.98% and stay met; no row changed state.
+identical tap drivers.
 
 The pump bench (`cp`) puts one 200 ps UP pulse and then one 200 ps DN pulse on the control node
-held at 1.0 V. `pump_direction` is the smaller of the charge added by the first and the charge
-taken by the second, 14.4 fC at slow to 26.9 fC at fast; with UP and DN swapped it reads
--20.9 fC at typical.
+held at 0.8, 0.9 and 1.0 V, the range of the lock points, and prints each charge.
+`pump_direction` is the smallest of the charges added and taken, 5.86 fC at slow to 9.69 fC at
+fast. At ss, 1.62 V, -40 C with low passives, near its lock voltage of 0.94 V, a pulse adds
+8.29 fC and takes 9.28 fC at 0.9 V, and 8.13 and 9.35 fC at 1.0 V; the DC up and down currents
+part by 1.2% there and by 0.5% at ff, 1.98 V, -40 C with high passives. With UP and DN swapped
+`pump_direction` reads negative.
+
+The loop bench prints VCTRL's step at gating (10 ns after EN falls against VCTRL as it falls) and
+at wake (20 ns after EN rises against VCTRL as it rises) apart from the droop between them
+(`gated_droop_mv`), each step a time-weighted mean over 2 ns, and HOLD's mean offset from VCTRL
+over the ripple window.
 
 Every unmet row is in signoff/pending with its cause, as are the parts not built yet: the drawn
 line, the behavioural model, the test logic with its flow, the datasheet and two planted faults.
 
-The typical figures that the rows do not judge: lock in 31.8 ns, spacing error 4.5%, half-period
-error 2.5 ps, duty cycle 49.3%, gated current 2.0 uA, and the control voltage held within 0.2 mV
-over the 5 us gated interval. Each block's share of the power is under Review runs.
+The typical figures that the rows do not judge: lock in 53.3 ns, spacing error 3.39%, half-period
+error 1.94 ps, duty cycle 50.9%, gated current 0.83 uA, HOLD 0.40 mV from VCTRL, and the control
+voltage held within 0.16 mV over the 5 us gated interval. Each block's share of the power is under
+Review runs.
 
 ## Review runs
 
-These make targets run outside CI. Their figures are from the schematic, on 987ca01 or an earlier tree, with the line delay still measured from clk0out.
+These make targets run outside CI. Their figures are from the schematic. The pump-mismatch and
+power rows are from this tree; the others are from 987ca01 or an earlier tree, with the line delay still measured
+from clk0out and the earlier pump, and are not yet rerun.
 
 | Target | Case | Result |
 |---|---|---|
 | `arming` | wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods, typical | locks at 0.9987 periods from each |
 | `hold-leak` | wake after 5 us gated with 0.4 nA and 2 nA on VCTRL, slow and fast_hot | droop 0.6 and 3.4 mV (slow), 0.5 and 4.0 mV (fast_hot); spacing 15 at wake 22.5% and 22.8% (slow), 9.9% and 9.6% (fast_hot), all unmet at slow |
 | `wake-from-zero` | wake with VCTRL at 0 V, typical and slow_cold | no clk0out edge: the recovery counts REF, which the starved first stage stops (listed) |
-| `pump-mismatch` | I_up minus I_dn, 20 samples, typical | sigma 1.48% of the nominal current (before the hold-buffer changes, which leave the mirrors alone) |
-| `power` | each block's share, typical | ring 0.42, isolation buffer 0.04, line 2.06, PFD 0.32, lock control 0.22, pump 0.38 mW (before the last pump and loop-output changes) |
+| `pump-mismatch` | I_up minus I_dn, 20 samples, typical | sigma 1.79% of the nominal current (1.48% with the earlier pump of eight units a side) |
+| `power` | each block's share, typical (this tree) | ring 0.42, isolation buffer 0.04, line 2.21, PFD 0.42, lock control 0.22, pump and hold buffer 0.49 mW; 3.80 mW in all |
 | `stage-table` | line delay against VCTRL, five corners | at 1.6 V: 0.79 to 1.55 ns; the lock points lie between 0.80 and 0.95 V |
 | `crossings` | each block's bench at the three crossings | every block works: ring 447 to 538 MHz, reset within 1.4 mV of VDD in 50 ns, hold droop at most 0.18 mV, PFD monotonic to 5 ps, lock control arms after four REF edges; pump up and down currents part by 5.4% at ff, 1.98 V, -40 C with high passives |
 
-The hold run shows that the wake row is not limited by the hold: the spacing at wake hardly moves
-between 0 and 2 nA of leakage. The pump's bias takes 25 to 34 ns to settle after CPEN rises, so
-the loop has little gain in the first 20 ns.
+The hold run showed, on the earlier pump, that the wake row was not limited by the hold: the
+spacing at wake hardly moved between 0 and 2 nA of leakage. The miss came from the pump's bias
+restarting at wake, which the held mirror buses now avoid.
 
 ## CI
 

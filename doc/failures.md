@@ -9,6 +9,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 ## Delay line
 
 - **Line delay read 25 ps long at lock.** The phase detector compares loop outputs, and the first tap drivers had a loop inverter half the size of the main one, so REF and FB lagged the phases. Fix: the loop inverter is sized as the main inverter, and its load (two input gates and the routes) is close to the main load at typical. At slow_cold REF still leads clk0out by 28 ps, because the sampler load grows with the capacitor corner and the input gates do not. The measurement no longer carries that lead (Measurement, below).
+- **Seven mismatch rows at 3.04 to 3.21% against 3%, and spacing 3 at 3.07% with the new pump.** Over 20 samples at typical adjacent spacings correlated at -0.31 on average, which marks shifts of single taps rather than single stages: with spacing k = stage k + tap k+1 - tap k, the tap drivers carried about 60% of the variance. Every rising clock starts at the tap driver's input nfet, 1/0.15 um, whose sigma VT is about 20 mV. Fix: 2/0.15 um. Spacings 0 to 14 now read 1.33 to 2.77% (`mismatch`, 20 samples, schematic); the line's shortest delay rose from 0.596 to 0.615 periods at fast_hot and the running power from 3.72 to 3.797 mW at typical, just inside 5% below the 4 mW limit.
 - **False rise and fall mismatch of 2 to 3 ps between stage edges.** The default truncation error let every step run at TMAX. Fix: the stage bench sets `trtol=1`.
 - **Line power 2.47 mW.** The early decks left CLK and TST unloaded. Fix: sizes were set on the fully loaded bench (inverters from 5/3 to 4/2 um, tap outputs trimmed), giving 2.1 mW.
 
@@ -26,12 +27,17 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 
 ## Charge pump and control node
 
-- **Pump current settles 25 to 34 ns after CPEN rises.** The eighth-current bias diodes drive about 1 pF of mirror gates. Cutting the source rails made floating sources couple about 100 mV onto the gates, and cutting the drains instead left 10 to 20 mV. Open.
+- **Pump current settles 25 to 34 ns after CPEN rises.** The eighth-current bias diodes drive about 1 pF of mirror gates. Cutting the source rails made floating sources couple about 100 mV onto the gates, and cutting the drains instead left 10 to 20 mV. At wake HOLD fell 42 mV and the loop pulled VCTRL 4.6 mV low, and spacing 15 read 22.5% at slow against the 12% wake limit. Fix: every branch of the bias is cut while gated and no diode can drain its own bus, so the mirror gate buses keep their running values; the cascode buses carry 0.5 pF each; a latch (RUN) keeps every steering switch on HOLD after enable until a pulse or a timer releases it, and takes them back to HOLD two gates after CPEN falls, four gates before the cuts open. The wake now reads 2.9% to 7.4% over the five corners (`loop`, schematic).
 - **HOLD offset of 19 mV at fast_hot.** The buffer's gain was low with a 0.5 um mirror load. Fix: a 40/1 um load, which brought the worst peak with pulses to 13.4 mV.
 - **Up and down mismatch sigma of 3.4%.** A 2 um2 leg device at the 1:8 ratio dominated. Fix: a 5/2.5 um leg and a 26.5/2.4 um PMOS diode, giving 1.48%.
 - **The hold bench drifted 400 mV at fast_hot.** The bench pumped VCTRL down to 0.51 V, below the buffer's input range, so HOLD ran away and the off switches leaked. Fix: the bench stops pumping at 1.0 V.
 
-- **Hold buffer phase margin of -34 to -70 degrees.** After its load was widened to 40/1 um for gain, the level-shift follower (5 uA) drove about 450 fF of mirror gates, and its pole fell below the 256 MHz unity-gain frequency. The first bench also misread the margin, because H/(1-H) includes the input pair's feedthrough. Fix: 10/1 um loads, an 8/1 um follower bias device and 1 pF on HOLD. The buffer's inverting input is now a sense port tied to HOLD at the top, so the bench breaks the loop there. The margin is 88 to 90 degrees at the five corners. The HOLD offset at fast_hot rose to 16.5 mV with the lower gain. Open.
+- **Hold buffer phase margin of -34 to -70 degrees.** After its load was widened to 40/1 um for gain, the level-shift follower (5 uA) drove about 450 fF of mirror gates, and its pole fell below the 256 MHz unity-gain frequency. The first bench also misread the margin, because H/(1-H) includes the input pair's feedthrough. Fix: 10/1 um loads, an 8/1 um follower bias device and 1 pF on HOLD. The buffer's inverting input is now a sense port tied to HOLD at the top, so the bench breaks the loop there. The margin is 88 to 90 degrees at the five corners. The HOLD offset at fast_hot rose to 16.5 mV with the lower gain. Later fix: the buffer is a cascoded current-mirror amplifier with 5/0.5 um loads, four output units a side and 2 pF on HOLD, and its input's channel charge is cancelled at gating by a small capacitor to the tail. HOLD now sits 0.32 to 0.81 mV from VCTRL while running at the five corners and 0.86 mV at ss, 1.62 V, -40 C with low passives (`loop`, schematic); `cp_amp` gives 67 to 75 degrees.
+
+- **Steering switches short of overdrive at the slow cold crossing, unequal mirror lengths.** At ss, 1.62 V, -40 C with low passives VCTRL locks near 0.94 V, where the 3/0.15 um DN steering nfets had little overdrive, and the mirrors paired a 1 um diode with a 2.5 um leg and a 26.5/2.4 um diode with a 72/1.2 um source. The pump bench read 5.4% between up and down at ff, 1.98 V, -40 C with high passives, and spacing 15 read 12.5% at the slow cold crossing. Fix: transmission gates, with the pfet carrying the source current and the nfet the sink current; nfet mirrors of 3/2 um units and pfet mirrors of 10/1 um units, each at one length with integer ratios; the steering edges of a side come from edges of one kind, and the source's release edge (XMUG1) is trimmed for equal up and down charge with the phase detector's own pulses. Up and down now part by 0.5% at that crossing (`cp`), and the crossing's spacing reads 5.7% (`loop`).
+- **Cold start lost at slow and slow_cold with the held bias.** Once the buses were held, nothing charged them before the first enable: at power-up they started at NR 0.02 V, PG 1.45 V and VCN 1.58 V, and took about 60 ns to settle at slow after EN rose. The sink came up before the source, so after the boost ended at 0.82 V the pump kept pulling VCTRL down: the loop locked at 2.005 periods at slow, and at slow_cold VCTRL fell to 0 V and the line stopped (`loop`, schematic). Fix: a BIAS input, CPEN or RST, closes the cuts, so the bias and the hold buffer settle while RST holds the control node at VDD. The loop then locked in 60.6 ns at slow and 74.8 ns at slow_cold.
+- **Locked line chattering by 7.6 ps at slow_cold.** With eight pump units a side (55 uA at slow_cold) the locked line moved by 4 to 14 ps between comparisons there, against the 5 ps ripple limit (`loop`). A fit of the run's comparisons gave about 0.078 mV of VCTRL per ps of phase error, nearly three times the pump current over the loop capacitance, and the line moves about 25 ps per mV there, so the loop gain per comparison was near 2. Tried in copies of that run: 3 pF on VCTRL gave a ripple of 5.6 ps, 4 pF 6.9 ps; four units a side gave 3.9 ps with 2 pF and 3.7 ps with 3 pF. Fix: four units a side with 2 pF; the ripple is now 3.2 ps at slow_cold and the lock takes 40 to 71 ns over the five corners.
+- **VCTRL stepped 0.6 to 3.1 mV at gating and back at wake.** The whole core moved VCTRL by 1.2 mV at typical, 0.55 mV at slow_cold and 2.9 mV at fast_hot 10 ns after EN fell (`loop`). The line alone on 2 pF, stopped after 20 ns at its lock voltage (a copy of the `stage` deck, not kept in the project), stepped by 0.6 to 2.0 mV over the five corners: while the line runs its starvers spend part of each period in saturation and hold less gate charge than when it stops. The step reverses at wake and leaves the line's running delay alone, but it hides the pump's own steps. Fix: a 0.5 um long nfet on VCTRL whose channel vanishes when the cuts open and forms when they close, sized on that copy, and four pump units instead of eight. Attempts, each in `loop` at the five corners and at ss, 1.62 V, -40 C with low passives: without the nfet and with eight pump units the gating step was 0.46 to 2.9 mV; with a 1.8/0.5 um nfet and four units it was 0.02 to 0.40 mV at the five corners but 0.70 mV (wake step 0.72 mV) at the slow cold crossing, where it over-cancels; with 1.4/0.5 um the crossing read 0.38 and 0.45 mV but fast_hot 1.18 and 1.13 mV. Kept: 1.8/0.5 um, which with the tap drivers below gives at most 0.39 mV (gating) and 0.41 mV (wake) at the five corners and 0.56 mV (gating) and 0.69 mV (wake) at the crossing, which stays listed.
 
 ## Benches
 
