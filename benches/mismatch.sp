@@ -3,7 +3,7 @@ bertap mismatch: one mismatch sample of the whole core, locked from near its typ
 
 * The kit's mismatch models are loaded for each sample that a row draws.
 .param mc_mm_switch=1
-.param enable_on=2n reset_off=1n stop=100n vstart=0.88
+.param enable_on=2n reset_off=1n stop=80n vstart=0.88
 
 * SUPPLY AND CONTROLS
 vsupply supply 0 {vdd}
@@ -20,8 +20,8 @@ xcore en rst clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12
 .include tap_loads.inc
 
 * A short RST sets the cold flag. From above its typical lock value the control node settles
-* within 0.1% of the final line delay by about 60 ns at typical, and the measure takes the last
-* eight periods before 100 ns.
+* within about 0.1% of the final line delay by 60 ns at typical, and the measure takes the last
+* eight periods before 80 ns. A stop at 100 ns gave every spacing sigma within 0.13% of T/16.
 .ic v(xcore.vctrl)={vstart}
 * The pump's bias buses and HOLD start at their running values at typical, as they stand after
 * the 50 ns power-up reset; the short RST here leaves them no time to settle.

@@ -71,11 +71,11 @@ CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C),
 | no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
 | loop_ripple | 5 ps | 3.16 ps | slow_cold | met |
 | power_typ | 4 mW | 3.797 mW | typical | met |
-| cp_amp_phase_margin | 60 deg | 67.2 deg | fast | met |
+| cp_amp_phase_margin | 60 deg | 67.3 deg | fast | met |
 | wake | 12% of T/16 | 7.37% (3.76% at typical) | fast | met |
 | gated_current | 15 uA | 39.5 uA | fast_hot | unmet |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.33% to 2.77% | typical, 20 samples | met |
-| mismatch_spacing_15 | sigma 3% of T/16 | 7.78% | typical, 20 samples | unmet |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.37% to 2.73% | typical, 20 samples | met |
+| mismatch_spacing_15 | sigma 3% of T/16 | 7.88% | typical, 20 samples | unmet |
 | line_min (project row) | 0.8 periods | 0.615 | fast_hot | met |
 | pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
 | gate_step (project row) | 0.5 mV | 0.39 mV | fast_hot | met |

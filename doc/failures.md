@@ -9,7 +9,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 ## Delay line
 
 - **Line delay read 25 ps long at lock.** The phase detector compares loop outputs, and the first tap drivers had a loop inverter half the size of the main one, so REF and FB lagged the phases. Fix: the loop inverter is sized as the main inverter, and its load (two input gates and the routes) is close to the main load at typical. At slow_cold REF still leads clk0out by 28 ps, because the sampler load grows with the capacitor corner and the input gates do not. The measurement no longer carries that lead (Measurement, below).
-- **Seven mismatch rows at 3.04 to 3.21% against 3%, and spacing 3 at 3.07% with the new pump.** Over 20 samples at typical adjacent spacings correlated at -0.31 on average, which marks shifts of single taps rather than single stages: with spacing k = stage k + tap k+1 - tap k, the tap drivers carried about 60% of the variance. Every rising clock starts at the tap driver's input nfet, 1/0.15 um, whose sigma VT is about 20 mV. Fix: 2/0.15 um. Spacings 0 to 14 now read 1.33 to 2.77% (`mismatch`, 20 samples, schematic); the line's shortest delay rose from 0.596 to 0.615 periods at fast_hot and the running power from 3.72 to 3.797 mW at typical, just inside 5% below the 4 mW limit.
+- **Seven mismatch rows at 3.04 to 3.21% against 3%, and spacing 3 at 3.07% with the new pump.** Over 20 samples at typical adjacent spacings correlated at -0.31 on average, which marks shifts of single taps rather than single stages: with spacing k = stage k + tap k+1 - tap k, the tap drivers carried about 60% of the variance. Every rising clock starts at the tap driver's input nfet, 1/0.15 um, whose sigma VT is about 20 mV. Fix: 2/0.15 um. Spacings 0 to 14 now read 1.33 to 2.77% (`mismatch`, 20 samples ending at 100 ns, schematic) and 1.37 to 2.73% with the samples ending at 80 ns; the line's shortest delay rose from 0.596 to 0.615 periods at fast_hot and the running power from 3.72 to 3.797 mW at typical, just inside 5% below the 4 mW limit.
 - **False rise and fall mismatch of 2 to 3 ps between stage edges.** The default truncation error let every step run at TMAX. Fix: the stage bench sets `trtol=1`.
 - **Line power 2.47 mW.** The early decks left CLK and TST unloaded. Fix: sizes were set on the fully loaded bench (inverters from 5/3 to 4/2 um, tap outputs trimmed), giving 2.1 mW.
 
