@@ -55,7 +55,7 @@ HOLD until the bias has settled.
 ## Results
 
 All figures below come from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), in the clean-clone CI run of this tree's benches (commit deb5790, under
+wire loads, no layout), in the clean-clone CI run of this tree's benches (commit a6b8f42, under
 CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C), slow (ss,
 1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V,
 125 C), with the passives following the transistors.
@@ -139,18 +139,21 @@ restarting at wake, which the held mirror buses now avoid.
 ## CI
 
 `.ci/run` runs the unit tests, then `signoff run` on each configuration in signoff/, side by
-side, and prints signoff/pending. On a clean clone of deb5790 with an empty HOME it took
-19.0 minutes of wall time and 123.1 CPU minutes on 8 cores, and both configurations ended
-SIGNOFF OPEN. The same run of 987ca01 on this machine took 56.1 minutes and 189.3 CPU minutes,
-though other design runs shared the cores for part of it, so its wall time reads long. The CPU
-time is 65% of 987ca01's, short of the aim of 60%, and is listed in signoff/pending.
+side, and prints signoff/pending. On a clean clone of a6b8f42 with an empty HOME it took
+25.2 minutes of wall time and 144.0 CPU minutes on 8 cores, and both configurations ended
+SIGNOFF OPEN with both planted faults caught. The same run of 987ca01 on this machine took
+189.3 CPU minutes (56.1 minutes of wall time, with other design runs sharing the cores for part of
+it), and that of deb5790, before the pump redesign, 123.1 CPU minutes and 19.0 minutes. The CPU
+time is 76% of 987ca01's, short of the aim of 60%, and is listed in signoff/pending.
 
-Most of the CPU time goes to the six `loop` runs (lock, 5 us gated and wake), 9 to 15 CPU
-minutes each, of which the lock transient takes four fifths, and to the 20 mismatch samples of
-about 1.8 CPU minutes each. The lock transient ends where the lock-time limit and the ripple
-window need it: RST falls at 52 ns, EN falls 248 ns later, and the core stays gated while RST is
-high. Its edges need a tight truncation error (`trtol=1`): with `trtol=2` the lock run took 28%
-fewer steps, but the ripple at slow_cold read 23 ps against 3.9 ps.
+The redesigned pump costs more to simulate: in the clean-clone run of 9de0c0e (mismatch samples
+still ending at 100 ns) CI took 150.5 CPU minutes and 26.2 minutes. Most of the CPU time goes to
+the six `loop` runs (lock, 5 us gated and wake), 11.7 to 21.5 CPU minutes each and about 97 in
+all, and to the 20 mismatch samples, about 2.1 CPU minutes each at 80 ns. The lock transient ends
+where the lock-time limit and the ripple window need it: RST falls at 52 ns, EN falls 248 ns
+later, and the core stays gated while RST is high. Its edges need a tight truncation error
+(`trtol=1`): with `trtol=2` the lock run took 28% fewer steps, but the ripple at slow_cold read
+23 ps against 3.9 ps on an earlier tree.
 
 ## Use
 

@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 
 - **Hold buffer phase margin of -34 to -70 degrees.** After its load was widened to 40/1 um for gain, the level-shift follower (5 uA) drove about 450 fF of mirror gates, and its pole fell below the 256 MHz unity-gain frequency. The first bench also misread the margin, because H/(1-H) includes the input pair's feedthrough. Fix: 10/1 um loads, an 8/1 um follower bias device and 1 pF on HOLD. The buffer's inverting input is now a sense port tied to HOLD at the top, so the bench breaks the loop there. The margin is 88 to 90 degrees at the five corners. The HOLD offset at fast_hot rose to 16.5 mV with the lower gain. Later fix: the buffer is a cascoded current-mirror amplifier with 5/0.5 um loads, four output units a side and 2 pF on HOLD, and its input's channel charge is cancelled at gating by a small capacitor to the tail. HOLD now sits 0.32 to 0.81 mV from VCTRL while running at the five corners and 0.86 mV at ss, 1.62 V, -40 C with low passives (`loop`, schematic); `cp_amp` gives 67 to 75 degrees.
 
-- **Steering switches short of overdrive at the slow cold crossing, unequal mirror lengths.** At ss, 1.62 V, -40 C with low passives VCTRL locks near 0.94 V, where the 3/0.15 um DN steering nfets had little overdrive, and the mirrors paired a 1 um diode with a 2.5 um leg and a 26.5/2.4 um diode with a 72/1.2 um source. The pump bench read 5.4% between up and down at ff, 1.98 V, -40 C with high passives, and spacing 15 read 12.5% at the slow cold crossing. Fix: transmission gates, with the pfet carrying the source current and the nfet the sink current; nfet mirrors of 3/2 um units and pfet mirrors of 10/1 um units, each at one length with integer ratios; the steering edges of a side come from edges of one kind, and the source's release edge (XMUG1) is trimmed for equal up and down charge with the phase detector's own pulses. Up and down now part by 0.5% at that crossing (`cp`), and the crossing's spacing reads 5.7% (`loop`).
+- **Steering switches short of overdrive at the slow cold crossing, unequal mirror lengths.** At ss, 1.62 V, -40 C with low passives VCTRL locks near 0.94 V, where the 3/0.15 um DN steering nfets had little overdrive, and the mirrors paired a 1 um diode with a 2.5 um leg and a 26.5/2.4 um diode with a 72/1.2 um source. The pump bench read 5.4% between up and down at ff, 1.98 V, -40 C with high passives, and spacing 15 read 12.5% at the slow cold crossing. Fix: transmission gates, with the pfet carrying the source current and the nfet the sink current; nfet mirrors of 3/2 um units and pfet mirrors of 10/1 um units, each at one length with integer ratios; the steering edges of a side come from edges of one kind, and the source's release edge (XMUG1) is trimmed for equal up and down charge with the phase detector's own pulses. The pump bench now reads 0.5% between up and down at ff, 1.98 V, -40 C with high passives and 1.2% at the slow cold crossing (`cp`), and that crossing's spacing reads 5.9% (`loop`).
 - **Cold start lost at slow and slow_cold with the held bias.** Once the buses were held, nothing charged them before the first enable: at power-up they started at NR 0.02 V, PG 1.45 V and VCN 1.58 V, and took about 60 ns to settle at slow after EN rose. The sink came up before the source, so after the boost ended at 0.82 V the pump kept pulling VCTRL down: the loop locked at 2.005 periods at slow, and at slow_cold VCTRL fell to 0 V and the line stopped (`loop`, schematic). Fix: a BIAS input, CPEN or RST, closes the cuts, so the bias and the hold buffer settle while RST holds the control node at VDD. The loop then locked in 60.6 ns at slow and 74.8 ns at slow_cold.
 - **Locked line chattering by 7.6 ps at slow_cold.** With eight pump units a side (55 uA at slow_cold) the locked line moved by 4 to 14 ps between comparisons there, against the 5 ps ripple limit (`loop`). A fit of the run's comparisons gave about 0.078 mV of VCTRL per ps of phase error, nearly three times the pump current over the loop capacitance, and the line moves about 25 ps per mV there, so the loop gain per comparison was near 2. Tried in copies of that run: 3 pF on VCTRL gave a ripple of 5.6 ps, 4 pF 6.9 ps; four units a side gave 3.9 ps with 2 pF and 3.7 ps with 3 pF. Fix: four units a side with 2 pF; the ripple is now 3.2 ps at slow_cold and the lock takes 40 to 71 ns over the five corners.
 - **VCTRL stepped 0.6 to 3.1 mV at gating and back at wake.** The whole core moved VCTRL by 1.2 mV at typical, 0.55 mV at slow_cold and 2.9 mV at fast_hot 10 ns after EN fell (`loop`). The line alone on 2 pF, stopped after 20 ns at its lock voltage (a copy of the `stage` deck, not kept in the project), stepped by 0.6 to 2.0 mV over the five corners: while the line runs its starvers spend part of each period in saturation and hold less gate charge than when it stops. The step reverses at wake and leaves the line's running delay alone, but it hides the pump's own steps. Fix: a 0.5 um long nfet on VCTRL whose channel vanishes when the cuts open and forms when they close, sized on that copy, and four pump units instead of eight. Attempts, each in `loop` at the five corners and at ss, 1.62 V, -40 C with low passives: without the nfet and with eight pump units the gating step was 0.46 to 2.9 mV; with a 1.8/0.5 um nfet and four units it was 0.02 to 0.40 mV at the five corners but 0.70 mV (wake step 0.72 mV) at the slow cold crossing, where it over-cancels; with 1.4/0.5 um the crossing read 0.38 and 0.45 mV but fast_hot 1.18 and 1.13 mV. Kept: 1.8/0.5 um, which with the tap drivers below gives at most 0.39 mV (gating) and 0.41 mV (wake) at the five corners and 0.56 mV (gating) and 0.69 mV (wake) at the crossing, which stays listed.
@@ -45,7 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 - **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps. It now takes 5 ns, which gives the same gated current and droop at typical (2.00 uA, 0.17 mV).
 - **Power measure failed in the loop bench.** `par()` in a `.meas` makes a vector that `.save` leaves out. Fix: the supply power is computed and averaged in the control block.
 - **The swapped-pump fault reran the whole loop.** It was judged on `function_typ`, so the faults check spent a lock, gated and wake run (10 to 15 CPU minutes) on it. Fix: the `cp` bench prints the charge that one UP pulse and one DN pulse put on the control node, with their signs, and the fault is judged on that row (`pump_direction`) in under a minute a corner.
-- **CI at 65% of the earlier tree's CPU time, against 60%.** After the cuts above, the clean-clone run of deb5790 took 123.1 CPU minutes against 189.3 for 987ca01. Four fifths of each loop run is the lock transient, whose steps are set by the truncation error (`trtol=1`), not by TMAX. Tried on copies of the lock and wake decks at slow_cold and fast: `trtol=2` took 28% fewer steps at slow_cold but read a ripple of 23 ps and a half-period error of 11.0 ps there, against 3.9 and 4.6 ps; `trtol=3` took 41% fewer steps, and its figures were not taken; Gear integration had not finished the lock transient at slow_cold after 14 minutes, longer than the trapezoidal run, and was stopped. Mismatch samples ending at 80 or 90 ns instead of 100 ns moved spacing 2 above 3% (3.04% and 3.02%). Open.
+- **CI at 65% of the earlier tree's CPU time, against 60%.** After the cuts above, the clean-clone run of deb5790 took 123.1 CPU minutes against 189.3 for 987ca01. Four fifths of each loop run is the lock transient, whose steps are set by the truncation error (`trtol=1`), not by TMAX. Tried on copies of the lock and wake decks at slow_cold and fast: `trtol=2` took 28% fewer steps at slow_cold but read a ripple of 23 ps and a half-period error of 11.0 ps there, against 3.9 and 4.6 ps; `trtol=3` took 41% fewer steps, and its figures were not taken; Gear integration had not finished the lock transient at slow_cold after 14 minutes, longer than the trapezoidal run, and was stopped. Mismatch samples ending at 80 or 90 ns instead of 100 ns moved spacing 2 above 3% (3.04% and 3.02%). Second attempt, after the pump redesign, which raised the cost of each simulated nanosecond (the clean-clone run of 9de0c0e took 150.5 CPU minutes and 26.2 minutes of wall time): with the pump's bias buses starting at their running values the samples settle by 60 ns, so each ends at 80 ns, which moved no spacing sigma by more than 0.13% of T/16; the clean-clone run of a6b8f42 took 144.0 CPU minutes and 25.2 minutes, 76% of 987ca01's CPU time. Open.
 
 ## Measurement
 
