@@ -23,8 +23,9 @@ xcore en rst clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12
 * within about 0.1% of the final line delay by 60 ns at typical, and the measure takes the last
 * eight periods before 80 ns. A stop at 100 ns gave every spacing sigma within 0.13% of T/16.
 .ic v(xcore.vctrl)={vstart}
-* The pump's bias buses and HOLD start at their running values at typical, as they stand after
-* the 50 ns power-up reset; the short RST here leaves them no time to settle.
+* The pump's bias buses and HOLD start at their running values at typical (the node voltages
+* that the loop bench's lock run writes at its end), as they stand after the 50 ns power-up
+* reset; the short RST here leaves them no time to settle.
 .ic v(xcore.hold)={vstart} v(xcore.xcp.nr)=0.717 v(xcore.xcp.pg)=0.694 v(xcore.xcp.vcn)=0.999 v(xcore.xcp.vcp)=0.394
 .save v(clk0) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(xcore.fb) v(xcore.ref)
 .options klu

@@ -166,7 +166,7 @@ XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus whi
 XCVP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus while the cascode sources float
 
 * CHARGE PUMP
-* Four units a side, four times the reference: about 27 uA at slow_cold and 47 uA at fast.
+* Four units a side, four times the reference: about 27 uA at slow_cold and 49 uA at fast.
 * With eight units the loop gain at slow_cold came near 2 per comparison, since the line
 * moves about 25 ps per mV there, and the locked line chattered by 7.6 ps against 5 ps.
 XMPS1 SPU PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit, 1:1 with the pfet diode units
@@ -254,7 +254,7 @@ XCC VCTRL TD sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ cancels the step of the in
 * (slow_cold) to 2 mV (fast_hot) and a wake puts it back. This channel vanishes when the
 * cuts open and forms again when they close, and tracks the starvers' gate charge over the
 * corners, so VCTRL stays flat across gating and wake.
-XMLC ENB VCTRL ENB VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38 $ sized on the line alone at its lock voltage at the five corners; in the core the steps are then under 0.4 mV there
+XMLC ENB VCTRL ENB VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.38 ps=4.38 $ sized on the line alone at its lock voltage at the five corners; in the core the steps are then at most 0.41 mV there
 
 * TRICKLE BIAS
 XMK1a TKS1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved current limiter, one of a stack

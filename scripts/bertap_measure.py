@@ -168,6 +168,11 @@ def mean_over(time, value, start, stop):
     return float(np.sum(np.diff(moments) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
+def reading_at(time, control, moment):
+    """VCTRL at a moment, as its time-weighted mean over STEP_SPAN centred there."""
+    return mean_over(time, control, moment - STEP_SPAN / 2, moment + STEP_SPAN / 2)
+
+
 def lock_figures(waves, vdd):
     """Figures of the cold start and the locked window that ends when EN falls."""
     time, taps, feedback, reference = edge_tables(waves, vdd)
@@ -187,7 +192,7 @@ def lock_figures(waves, vdd):
     if time[-1] < stopped + GATE_STEP_AT + STEP_SPAN / 2:
         raise MeasureError("the locked run ends too soon after EN falls for the gating step")
     locked = mean_over(time, control, stopped - STEP_SPAN, stopped)
-    gated = mean_over(time, control, stopped + GATE_STEP_AT - STEP_SPAN / 2, stopped + GATE_STEP_AT + STEP_SPAN / 2)
+    gated = reading_at(time, control, stopped + GATE_STEP_AT)
     figures = {"gate_step_mv": 1e3 * abs(gated - locked)}
     locked_edges = taps[0][(taps[0] >= released) & (taps[0] < stopped)]
     period = period_of(locked_edges[-WINDOW_PERIODS - 1:])
@@ -237,7 +242,7 @@ def wake_figures(waves, vdd):
     if time[-1] < woken + WAKE_STEP_AT + STEP_SPAN / 2:
         raise MeasureError("the wake run ends too soon after EN rises for the wake step")
     gated = float(np.interp(woken, time, control))
-    later = mean_over(time, control, woken + WAKE_STEP_AT - STEP_SPAN / 2, woken + WAKE_STEP_AT + STEP_SPAN / 2)
+    later = reading_at(time, control, woken + WAKE_STEP_AT)
     figures = {"wake_step_mv": 1e3 * abs(later - gated)}
     if len(taps[0]) < 2:
         return figures | dict(wake_spacing_err_pct=math.nan, wake_spacing15_err_pct=math.nan)

@@ -88,12 +88,23 @@ CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C),
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
 line is 0.45 to 0.72 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.003
 periods with all 16 phases in their slots; the spacing (5.91%), half-period (4.33 ps), wake
-(6.92%) and HOLD offset (0.86 mV) rows are met there, and the gating and wake steps (0.56 and 0.69 mV against 0.5 mV)
-are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
+(6.92%) and HOLD offset (0.86 mV) rows are met there, and the gating and wake steps (0.56 and
+0.69 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
 resistor length slip) are caught.
 
 The line delay (`no_harmonic`) and the lock detection compare FB with REF, two loop outputs of
-identical tap drivers.
+identical tap drivers. Until 987ca01 they compared FB with clk0out, which REF leads by 6.5 ps at
+typical and 31 ps at slow_cold, so those figures read low by up to 1.1% of the period. Against the
+clean-clone run of 987ca01 on the same machine, these figures moved in that of deb5790, before
+the pump redesign:
+
+- `no_harmonic` from 0.992 to 1.003 periods to 0.998 to 1.004;
+- `lock_time` at slow_cold from 49.4 to 55.0 ns, and at slow from 50.3 to 44.4 ns;
+- `loop_ripple` at slow_cold from 3.60 to 3.90 ps, since REF's own edge now enters it;
+- `spacing` at slow_cold from 4.50% to 5.14% and `half_period` there from 3.70 to 4.58 ps, since
+  the measured window now ends 248 ns after RST instead of 300 ns;
+- the mismatch sigmas by up to 0.07% of T/16 either way, since each sample now ends at 100 ns
+  instead of 200 ns. Spacings 2 and 3 read 2.98% and stay met; no row changed state.
 
 The pump bench (`cp`) puts one 200 ps UP pulse and then one 200 ps DN pulse on the control node
 held at 0.8, 0.9 and 1.0 V, the range of the lock points, and prints each charge.
@@ -119,8 +130,8 @@ Review runs.
 ## Review runs
 
 These make targets run outside CI. Their figures are from the schematic. The pump-mismatch and
-power rows are from this tree; the others are from 987ca01 or an earlier tree, with the line delay still measured
-from clk0out and the earlier pump, and are not yet rerun.
+power rows are from this tree; the others are from 987ca01 or an earlier tree, with the line
+delay still measured from clk0out and the earlier pump, and are not yet rerun.
 
 | Target | Case | Result |
 |---|---|---|
