@@ -55,7 +55,7 @@ HOLD until the bias has settled.
 ## Results
 
 All figures below come from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), in the clean-clone CI run of this tree's benches (commit a6b8f42, under
+wire loads, no layout), in the clean-clone CI run of this tree's benches (commit 4db39eb, under
 CI below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C), slow (ss,
 1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V,
 125 C), with the passives following the transistors.
@@ -150,12 +150,14 @@ restarting at wake, which the held mirror buses now avoid.
 ## CI
 
 `.ci/run` runs the unit tests, then `signoff run` on each configuration in signoff/, side by
-side, and prints signoff/pending. On a clean clone of a6b8f42 with an empty HOME it took
-25.2 minutes of wall time and 144.0 CPU minutes on 8 cores, and both configurations ended
-SIGNOFF OPEN with both planted faults caught. The same run of 987ca01 on this machine took
-189.3 CPU minutes (56.1 minutes of wall time, with other design runs sharing the cores for part of
-it), and that of deb5790, before the pump redesign, 123.1 CPU minutes and 19.0 minutes. The CPU
-time is 76% of 987ca01's, short of the aim of 60%, and is listed in signoff/pending.
+side, and prints signoff/pending. On a clean clone of 4db39eb with an empty HOME it took
+21.7 minutes of wall time and 126.9 CPU minutes on 8 cores, and both configurations ended
+SIGNOFF OPEN with both planted faults caught. The same run of a6b8f42, whose benches and figures
+are the same, took 25.2 minutes and 144.0 CPU minutes on the same machine an hour earlier, so the
+machine's own speed moves these times by about 13%. The run of 987ca01 took 189.3 CPU minutes
+(56.1 minutes of wall time, with other design runs sharing the cores for part of it), and that of
+deb5790, before the pump redesign, 123.1 CPU minutes and 19.0 minutes. The CPU time is 67% of
+987ca01's (76% in the slower run), short of the aim of 60%, and is listed in signoff/pending.
 
 The redesigned pump costs more to simulate: in the clean-clone run of 9de0c0e (mismatch samples
 still ending at 100 ns) CI took 150.5 CPU minutes and 26.2 minutes. Most of the CPU time goes to

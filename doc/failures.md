@@ -45,7 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 - **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps. It now takes 5 ns, which gives the same gated current and droop at typical (2.00 uA, 0.17 mV).
 - **Power measure failed in the loop bench.** `par()` in a `.meas` makes a vector that `.save` leaves out. Fix: the supply power is computed and averaged in the control block.
 - **The swapped-pump fault reran the whole loop.** It was judged on `function_typ`, so the faults check spent a lock, gated and wake run (10 to 15 CPU minutes) on it. Fix: the `cp` bench prints the charge that one UP pulse and one DN pulse put on the control node, with their signs, and the fault is judged on that row (`pump_direction`) in under a minute a corner.
-- **CI at 65% of the earlier tree's CPU time, against 60%.** After the cuts above, the clean-clone run of deb5790 took 123.1 CPU minutes against 189.3 for 987ca01. Four fifths of each loop run is the lock transient, whose steps are set by the truncation error (`trtol=1`), not by TMAX. Tried on copies of the lock and wake decks at slow_cold and fast: `trtol=2` took 28% fewer steps at slow_cold but read a ripple of 23 ps and a half-period error of 11.0 ps there, against 3.9 and 4.6 ps; `trtol=3` took 41% fewer steps, and its figures were not taken; Gear integration had not finished the lock transient at slow_cold after 14 minutes, longer than the trapezoidal run, and was stopped. Mismatch samples ending at 80 or 90 ns instead of 100 ns moved spacing 2 above 3% (3.04% and 3.02%). Second attempt, after the pump redesign, which raised the cost of each simulated nanosecond (the clean-clone run of 9de0c0e took 150.5 CPU minutes and 26.2 minutes of wall time): with the pump's bias buses starting at their running values the samples settle by 60 ns, so each ends at 80 ns, which moved no spacing sigma by more than 0.13% of T/16; the clean-clone run of a6b8f42 took 144.0 CPU minutes and 25.2 minutes, 76% of 987ca01's CPU time. Open.
+- **CI at 65% of the earlier tree's CPU time, against 60%.** After the cuts above, the clean-clone run of deb5790 took 123.1 CPU minutes against 189.3 for 987ca01. Four fifths of each loop run is the lock transient, whose steps are set by the truncation error (`trtol=1`), not by TMAX. Tried on copies of the lock and wake decks at slow_cold and fast: `trtol=2` took 28% fewer steps at slow_cold but read a ripple of 23 ps and a half-period error of 11.0 ps there, against 3.9 and 4.6 ps; `trtol=3` took 41% fewer steps, and its figures were not taken; Gear integration had not finished the lock transient at slow_cold after 14 minutes, longer than the trapezoidal run, and was stopped. Mismatch samples ending at 80 or 90 ns instead of 100 ns moved spacing 2 above 3% (3.04% and 3.02%). Second attempt, after the pump redesign, which raised the cost of each simulated nanosecond (the clean-clone run of 9de0c0e took 150.5 CPU minutes and 26.2 minutes of wall time): with the pump's bias buses starting at their running values the samples settle by 60 ns, so each ends at 80 ns, which moved no spacing sigma by more than 0.13% of T/16; the clean-clone run of a6b8f42 took 144.0 CPU minutes and 25.2 minutes, and that of 4db39eb, with the same benches, 126.9 CPU minutes and 21.7 minutes: 67 to 76% of 987ca01's CPU time. Open.
 
 ## Measurement
 
