@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the Bertap loop, mismatch and relock benches, from the binary raw files that the decks write."""
+"""Figures of the Bertap loop, mismatch, relock and power-up benches, from the binary raw files that the decks write."""
 
 import argparse
 import math
@@ -272,17 +272,18 @@ def wake_figures(waves, vdd):
                           wake_spacing15_err_pct=100 * float(np.max(errors[:, TAPS - 1])))
 
 
-def relock_figures(waves, vdd):
-    """Time from EN rising to the start of the locked run that ends the wake, and the phases in
-    their slots over its last periods. The locked run must last WINDOW_PERIODS to count."""
+def lock_after(waves, vdd, moment):
+    """Time from a moment to the start of the locked run that ends the run, and the phases,
+    worst spacing, half-period error and line delay over its last periods. The locked run must
+    last WINDOW_PERIODS to count."""
     time, taps, feedback, reference = edge_tables(waves, vdd)
-    woken = wake_moment(waves, time, vdd)
-    dead = dict(relock_ns=math.nan, phases_good=0.0)
-    edges = taps[0][taps[0] > woken]
+    dead = dict(lock_ns=math.nan, phases_good=0.0, spacing_err_pct=math.nan, half_period_err_ps=math.nan,
+                line_delay_periods=math.nan)
+    edges = taps[0][taps[0] > moment]
     if len(edges) < WINDOW_PERIODS + 1:
         return dead
     table = chains(taps, feedback, period_of(edges[-WINDOW_PERIODS - 1:]))
-    running = table[(table[:, 0] > woken) & (table[:, TAPS + 1] <= time[-1])]
+    running = table[(table[:, 0] > moment) & (table[:, TAPS + 1] <= time[-1])]
     complete = running[~np.isnan(running).any(axis=1)]
     if len(complete) < WINDOW_PERIODS:
         return dead
@@ -290,8 +291,28 @@ def relock_figures(waves, vdd):
     period = window_period(taps[0], last)
     start = locked_from(line_delay(running, reference, period), period)
     locked = start is not None and len(running) - start >= WINDOW_PERIODS
-    return dict(relock_ns=1e9 * float(running[start, 0] - woken) if locked else math.nan,
-                phases_good=phases_good(last, period))
+    return dict(lock_ns=1e9 * float(running[start, 0] - moment) if locked else math.nan,
+                phases_good=phases_good(last, period),
+                spacing_err_pct=100 * float(np.max(np.abs(spacing_errors(last, period)))),
+                half_period_err_ps=1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2))),
+                line_delay_periods=float(np.mean(line_delay(last, reference, period))) / period)
+
+
+def relock_figures(waves, vdd):
+    """Time from EN rising to the start of the locked run that ends the wake, and the phases in
+    their slots over its last periods."""
+    time = vector(waves, "time")
+    found = lock_after(waves, vdd, wake_moment(waves, time, vdd))
+    return dict(relock_ns=found["lock_ns"], phases_good=found["phases_good"])
+
+
+def powerup_figures(waves, vdd):
+    """Lock after the power-up reset, from RST's last fall, with the locked figures of its end."""
+    time = vector(waves, "time")
+    falls = crossings(time, vector(waves, "rst"), vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("RST never falls")
+    return lock_after(waves, vdd, falls[-1])
 
 
 def print_figures(figures):
@@ -325,8 +346,8 @@ def mismatch_figures(waves, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "mismatch", "relock"])
-    parser.add_argument("raw", nargs="+", help="loop: the lock and the wake raw files; mismatch, relock: one raw file")
+    parser.add_argument("bench", choices=["loop", "mismatch", "relock", "powerup"])
+    parser.add_argument("raw", nargs="+", help="loop: the lock and the wake raw files; mismatch, relock, powerup: one raw file")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -338,8 +359,8 @@ def main(argv=None):
         else:
             if len(waves) != 1:
                 raise MeasureError(f"the {arguments.bench} bench needs one raw file")
-            measure = mismatch_figures if arguments.bench == "mismatch" else relock_figures
-            figures = measure(waves[0], arguments.vdd)
+            measure = dict(mismatch=mismatch_figures, relock=relock_figures, powerup=powerup_figures)
+            figures = measure[arguments.bench](waves[0], arguments.vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -337,6 +337,79 @@ def test_relock_printed_names(tmp_path, capsys):
     assert set(printed) == {"relock_ns", "phases_good"}
 
 
+# POWER-UP
+
+POWERUP_RESET_FALL = 51e-9
+POWERUP_FIRST = 1.3e-9
+
+
+def powerup_core(delay=lambda edge: PERIOD, tap_shift=None, stage=PERIOD / 16):
+    """A core whose ring runs from power-up, with RST high until POWERUP_RESET_FALL."""
+    waves = relock_core(delay=delay, tap_shift=tap_shift, stage=stage, start=POWERUP_FIRST)
+    del waves["v(en)"]
+    waves["v(rst)"] = level(waves["time"], [POWERUP_RESET_FALL], VDD)
+    return waves
+
+
+def powerup(tmp_path, waves):
+    path = tmp_path / "powerup.raw"
+    write_raw(path, waves)
+    return measure.powerup_figures(measure.read_raw(path), VDD)
+
+
+def test_powerup_lock_from_reset_fall(tmp_path):
+    """Locks on the edge at 121.3 ns, 70.3 ns after RST falls; from the run's start it would read 121.3 ns."""
+    found = powerup(tmp_path, powerup_core(delay=lambda edge: PERIOD if edge > 120e-9 else 0.7 * PERIOD))
+    assert found["lock_ns"] == pytest.approx(70.3, abs=0.01)
+    assert found["phases_good"] == 16
+    assert found["line_delay_periods"] == pytest.approx(1, abs=1e-4)
+    assert found["spacing_err_pct"] < 0.1
+    assert found["half_period_err_ps"] < 0.1
+
+
+def test_powerup_locked_through_the_reset(tmp_path):
+    assert powerup(tmp_path, powerup_core())["lock_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_powerup_on_two_periods(tmp_path):
+    found = powerup(tmp_path, powerup_core(delay=lambda edge: 2 * PERIOD, stage=PERIOD / 8))
+    assert math.isnan(found["lock_ns"])
+    assert found["line_delay_periods"] == pytest.approx(2, abs=1e-3)
+    assert found["phases_good"] < 16
+
+
+@pytest.mark.parametrize("shifts", [{3: 10e-12, 9: -25e-12}, {3: -25e-12, 9: 10e-12}])
+def test_powerup_worst_spacing_in_either_order(tmp_path, shifts):
+    assert powerup(tmp_path, powerup_core(tap_shift=shifts))["spacing_err_pct"] == pytest.approx(20, abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [7e-12, -7e-12])
+def test_powerup_half_period_is_a_magnitude(tmp_path, shift):
+    assert powerup(tmp_path, powerup_core(tap_shift={8: shift}))["half_period_err_ps"] == pytest.approx(7, abs=0.05)
+
+
+def test_powerup_without_reset_fall_fails(tmp_path):
+    waves = powerup_core()
+    waves["v(rst)"] = np.full(len(waves["time"]), VDD)
+    path = tmp_path / "powerup.raw"
+    write_raw(path, waves)
+    assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_powerup_garbled_file_fails(capsys):
+    path = Path(__file__).parent / "cases" / "relock_garbled.raw"
+    assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 1
+    assert "bytes of data" in capsys.readouterr().err
+
+
+def test_powerup_printed_names(tmp_path, capsys):
+    path = tmp_path / "powerup.raw"
+    write_raw(path, powerup_core())
+    assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert set(printed) == {"lock_ns", "phases_good", "spacing_err_pct", "half_period_err_ps", "line_delay_periods"}
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path, capsys):

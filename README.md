@@ -130,6 +130,12 @@ periods with all 16 phases in their slots; the spacing (5.55%), half-period (4.2
 resistor length slip) are caught, and so is the layout's (an upper VCTRL strap that misses S0's first
 starving gate), which fails the line's LVS in signoff/dline.toml.
 
+`signoff/powerup.toml` powers the core up from 0 V as a chip is. The supply ramps in 1 ns (five
+corners) or 10 us (typical), RST stays high for 50 ns after it, EN rises as the supply arrives, and
+no node starts from an initial condition. Its `cp_start` bench starts the pump's bias alone through
+both ramps at every corner. On this tree the pump's cascode bias never starts and the loop never
+locks (listed in signoff/pending).
+
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
 slowest: the core relocked there in 197.3 ns (a `relock` run at slow on b156e74, schematic, not
