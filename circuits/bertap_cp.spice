@@ -2,12 +2,11 @@
 
 * ENABLE SEQUENCE
 * CPEN releases the switches and BIAS closes the cuts. BIAS is CPEN or RST, so the bias and
-* the hold buffer also run while RST holds the control node at VDD: at power-up the mirror
-* buses start far from their running values and take about 60 ns to settle at slow, and
-* they settle during the reset instead of during the first comparisons. When both fall
-* together, RUN falls two gates after CPEN and the cuts six gates after BIAS, so every
-* switch is back on HOLD before any current stops. At wake the cuts close at once and RUN
-* follows about 12 ns later, once the bias and the buffer have settled.
+* the hold buffer also run while RST holds the control node at VDD, and after power-up they
+* settle during the reset instead of during the first comparisons. When both fall together,
+* RUN falls two gates after CPEN and the cuts six gates after BIAS, so every switch is back on
+* HOLD before any current stops. At wake the cuts close at once and RUN follows about 12 ns
+* later, once the bias and the buffer have settled.
 XMC1P C1 CPEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first stage
 XMC1N C1 CPEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
 XMC2P C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the release timer
@@ -162,8 +161,21 @@ XMCPK VCP EN CPS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 p
 XMCPL VCP ENB CPD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cut while gated, so the diode cannot drain VCP
 XMCPQ VCP EN CPD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cut while gated, passes VCP at the slow corner
 XMCP2 CPD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of the unit W/L, leaves the units 0.3 V
-XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus while the cascode sources float
-XCVP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus while the cascode sources float
+* The bus capacitors hold the cascode gates while gated. Each returns to the rail that turns
+* its cascodes on, so a fast power-up lifts VCN toward VDD and leaves VCP near VSS, and every
+* branch can conduct from the start.
+XCVN VCN VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus while the cascode sources float
+XCVP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ steadies the cascode bus while the cascode sources float
+
+* START-UP
+* With VCN low no branch conducts, the resistor pulls NR up to RTOP and the bias can rest there
+* however slowly the supply rises. XMSN then lifts VCN, since only in that state does NR stand
+* above VCN. Running, NR sits 0.14 to 0.24 V below it. After a fast power-up the pfet diode
+* carries no current yet and PG sits near VDD, so XMSR charges NR, which the resistor alone
+* takes about 25 ns to bring up at slow_cold. Running, PG is at most 0.15 V above NR (fast_hot).
+* Both draw from RTOP, which is cut while gated.
+XMSN RTOP NR VCN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the escape overshoots little
+XMSR RTOP PG NR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NR up within 10 ns at slow_cold, long for subthreshold current when running
 
 * CHARGE PUMP
 * Four units a side, four times the reference: about 27 uA at slow_cold and 49 uA at fast.

@@ -13,4 +13,5 @@ XMR1 MID RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 XMR2 VCTRL RSTB MID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the upper device
 XMH1 MID RSTB HOLD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties MID to HOLD while RSTC is low
 XMH2 MID RSTC HOLD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes HOLD above 1.2 V
+XMHR HOLD RSTB MID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ HOLD to MID during reset, since the buffer takes 100 ns to slew there at slow
 .ends

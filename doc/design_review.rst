@@ -216,3 +216,9 @@ those runs are in the README and in the make targets' output folders under ``bui
      - ``make mismatch-table`` moves every device of the loaded line by its kit sigma and
        tables each group's share against the mismatch run.
      - ``make mismatch-table``; ``mismatch_spacing_00`` to ``_15``.
+   * - L9
+     - Powered up from 0 V, the pump's bias stayed at zero current and the loop never locked.
+     - serious
+     - Bus capacitors to the rail that turns the cascodes on, two start-up followers, HOLD tied
+       high in reset.
+     - ``powerup`` rows and ``bias_start``.

@@ -282,8 +282,12 @@ def lock_after(waves, vdd, moment):
     edges = taps[0][taps[0] > moment]
     if len(edges) < WINDOW_PERIODS + 1:
         return dead
-    table = chains(taps, feedback, period_of(edges[-WINDOW_PERIODS - 1:]))
-    running = table[(table[:, 0] > moment) & (table[:, TAPS + 1] <= time[-1])]
+    estimate = period_of(edges[-WINDOW_PERIODS - 1:])
+    table = chains(taps, feedback, estimate)
+    # A row counts once the run has passed the end of its FB search, half a period after its last
+    # tap, so an FB edge that falls just after the run's end does not read as a lost lock.
+    searched = ~(table[:, TAPS - 1] + estimate / 2 > time[-1])
+    running = table[(table[:, 0] > moment) & (table[:, TAPS + 1] <= time[-1]) & searched]
     complete = running[~np.isnan(running).any(axis=1)]
     if len(complete) < WINDOW_PERIODS:
         return dead

@@ -260,10 +260,15 @@ def relock_core(delay=lambda edge: PERIOD, tap_shift=None, stage=PERIOD / 16, st
     return waves
 
 
-def relock(tmp_path, waves):
-    path = tmp_path / "relock.raw"
+def measured(tmp_path, waves, bench):
+    """The figures of a one-file bench (relock, powerup) on waves written to a raw file."""
+    path = tmp_path / f"{bench}.raw"
     write_raw(path, waves)
-    return measure.relock_figures(measure.read_raw(path), VDD)
+    return getattr(measure, f"{bench}_figures")(measure.read_raw(path), VDD)
+
+
+def relock(tmp_path, waves):
+    return measured(tmp_path, waves, "relock")
 
 
 def test_relock_from_the_wake(tmp_path):
@@ -317,9 +322,10 @@ def test_relock_without_enable_fails(tmp_path):
     assert measure.main(["relock", str(path), "--vdd", "1.8"]) == 1
 
 
-def test_relock_garbled_file_fails(capsys):
+@pytest.mark.parametrize("bench", ["relock", "powerup"])
+def test_one_file_bench_garbled_file_fails(capsys, bench):
     path = Path(__file__).parent / "cases" / "relock_garbled.raw"
-    assert measure.main(["relock", str(path), "--vdd", "1.8"]) == 1
+    assert measure.main([bench, str(path), "--vdd", "1.8"]) == 1
     assert "bytes of data" in capsys.readouterr().err
 
 
@@ -329,12 +335,15 @@ def test_relock_needs_one_file(tmp_path):
     assert measure.main(["relock", str(path), str(path), "--vdd", "1.8"]) == 1
 
 
+def printed_names(tmp_path, capsys, bench, waves):
+    path = tmp_path / f"{bench}.raw"
+    write_raw(path, waves)
+    assert measure.main([bench, str(path), "--vdd", "1.8"]) == 0
+    return set(dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")))
+
+
 def test_relock_printed_names(tmp_path, capsys):
-    path = tmp_path / "relock.raw"
-    write_raw(path, relock_core())
-    assert measure.main(["relock", str(path), "--vdd", "1.8"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert set(printed) == {"relock_ns", "phases_good"}
+    assert printed_names(tmp_path, capsys, "relock", relock_core()) == {"relock_ns", "phases_good"}
 
 
 # POWER-UP
@@ -352,9 +361,7 @@ def powerup_core(delay=lambda edge: PERIOD, tap_shift=None, stage=PERIOD / 16):
 
 
 def powerup(tmp_path, waves):
-    path = tmp_path / "powerup.raw"
-    write_raw(path, waves)
-    return measure.powerup_figures(measure.read_raw(path), VDD)
+    return measured(tmp_path, waves, "powerup")
 
 
 def test_powerup_lock_from_reset_fall(tmp_path):
@@ -365,6 +372,17 @@ def test_powerup_lock_from_reset_fall(tmp_path):
     assert found["line_delay_periods"] == pytest.approx(1, abs=1e-4)
     assert found["spacing_err_pct"] < 0.1
     assert found["half_period_err_ps"] < 0.1
+
+
+def test_powerup_fb_after_the_run_end(tmp_path):
+    """FB lags the next clk0 edge by 8 ps, and the run ends 5 ps after that clk0 edge: the last row
+    has no FB yet and must not read as unlocked."""
+    waves = powerup_core(delay=lambda edge: 1.004 * PERIOD)
+    cut = POWERUP_FIRST + 90 * PERIOD + 5e-12
+    keep = waves["time"] <= cut
+    found = powerup(tmp_path, {name: wave[keep] for name, wave in waves.items()})
+    assert found["lock_ns"] == pytest.approx(0.3, abs=0.01)
+    assert found["line_delay_periods"] == pytest.approx(1.004, abs=1e-4)
 
 
 def test_powerup_locked_through_the_reset(tmp_path):
@@ -396,18 +414,9 @@ def test_powerup_without_reset_fall_fails(tmp_path):
     assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 1
 
 
-def test_powerup_garbled_file_fails(capsys):
-    path = Path(__file__).parent / "cases" / "relock_garbled.raw"
-    assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 1
-    assert "bytes of data" in capsys.readouterr().err
-
-
 def test_powerup_printed_names(tmp_path, capsys):
-    path = tmp_path / "powerup.raw"
-    write_raw(path, powerup_core())
-    assert measure.main(["powerup", str(path), "--vdd", "1.8"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert set(printed) == {"lock_ns", "phases_good", "spacing_err_pct", "half_period_err_ps", "line_delay_periods"}
+    assert printed_names(tmp_path, capsys, "powerup", powerup_core()) == {
+        "lock_ns", "phases_good", "spacing_err_pct", "half_period_err_ps", "line_delay_periods"}
 
 
 # BAD INPUT

@@ -85,11 +85,20 @@ pump's steering switches go back to HOLD two gates after CPEN falls, its bias is
 later with every mirror gate bus holding its value, and at wake the switches wait on HOLD until
 the bias has settled.
 
+The bias starts by itself however fast or slowly the supply rises. Its cascode buses are decoupled
+to the rails that turn their cascodes on, so a fast ramp starts every branch conducting, and two
+followers from the reference's switched rail lift VCN out of the zero-current state and charge NR
+while the pfet diode carries no current yet. Both are off while the bias runs (under 10 pA at
+fast_hot). During the reset the switch that pulls VCTRL up also ties HOLD to it. At the end of a
+50 ns reset VCN lies within 1.6% of its running value at every corner after a 1 ns or a 10 us
+ramp, and HOLD within 45 mV of VCTRL, where the buffer's own sink meets the switch (`cp_start`,
+schematic).
+
 ## Results
 
 All figures below come from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), in the sign-off run of both configurations on this tree (the tree that
-put the line on a switched supply, below). Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C), slow (ss,
+wire loads, no layout), in the sign-off run of the configurations on this tree, whose pump bias
+starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V, 27 C), slow (ss,
 1.62 V, 125 C), slow_cold (ss, 1.62 V, -40 C), fast (ff, 1.98 V, -40 C) and fast_hot (ff, 1.98 V,
 125 C), with the passives following the transistors.
 
@@ -98,49 +107,58 @@ put the line on a switched supply, below). Each is the worst over the row's corn
 | ring_freq_typ | 475 to 525 MHz | 506.6 MHz | typical | met |
 | ring_freq | 300 to 800 MHz | 354.5 to 692.6 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
-| spacing | 12% of T/16 | 6.46% | fast | met |
-| half_period | 10 ps | 4.90 ps | slow_cold | met |
-| lock_time | 200 ns | 80.7 ns (36.2 at fast_hot) | slow | met |
+| spacing | 12% of T/16 | 6.45% | fast | met |
+| half_period | 10 ps | 5.89 ps | slow_cold | met |
+| lock_time | 200 ns | 83.4 ns (39.0 at fast) | slow | met |
 | no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
-| loop_ripple | 5 ps | 2.54 ps | slow_cold | met |
+| loop_ripple | 5 ps | 2.33 ps | slow_cold | met |
 | power_typ | 4 mW | 3.778 mW | typical | met |
 | cp_amp_phase_margin | 60 deg | 67.3 deg | fast | met |
-| wake | 12% of T/16 | 6.14% (3.31% at typical) | fast | met |
+| wake | 12% of T/16 | 6.69% (3.86% at typical) | fast | met |
 | gated_current | 15 uA | 12.4 uA | fast_hot | met |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.35% to 2.83% | typical, 20 samples | met |
-| mismatch_spacing_15 | sigma 3% of T/16 | 5.15% | typical, 20 samples | unmet |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.29% to 2.81% | typical, 20 samples | met |
+| mismatch_spacing_15 | sigma 3% of T/16 | 4.78% | typical, 20 samples | unmet |
 | line_min (project row) | 0.8 periods | 0.636 | fast_hot | met |
 | pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
-| gate_step (project row) | 0.5 mV | 0.30 mV | slow_cold | met |
+| gate_step (project row) | 0.5 mV | 0.34 mV | slow_cold | met |
 | wake_step (project row) | 0.5 mV | 0.40 mV | slow_cold | met |
 | hold_offset (project row) | 2 mV | 0.83 mV | slow_cold | met |
-| relock_time (project row) | 200 ns | 191.0 ns (130.8 at typical) | slow_cold | met |
+| relock_time (project row) | 200 ns | 182.6 ns (130.8 at typical) | slow_cold | met |
 | relock_function (project row) | 16 phases | 16 | typical, slow_cold | met |
-| spacing_stretch | 6% | 6.46% | fast | stretch, missed |
+| spacing_stretch | 6% | 6.45% | fast | stretch, missed |
 | duty_stretch | 47% to 53% | 51.24% to 52.79% | slow | stretch, met |
 | model_ring_freq | 3% | 1.07% to 1.64% (model against transistors) | typical | met |
 | model_ring_freq_typ (project row) | 475 to 525 MHz | 514.9 MHz (model) | typical | met |
+| powerup_function, powerup_slow_function (project rows) | 16 phases | 16 | every corner, both ramps | met |
+| powerup_lock_time (project row) | 200 ns | 84.0 ns (39.6 at fast) | slow | met |
+| powerup_no_harmonic (project row) | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
+| powerup_spacing (project row) | 12% of T/16 | 6.53% | fast | met |
+| powerup_half_period (project row) | 10 ps | 6.42 ps | slow_cold | met |
+| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.21% | typical, 10 us ramp | met |
+| bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
 line is 0.47 to 0.74 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.004
-periods with all 16 phases in their slots; the spacing (5.55%), half-period (4.21 ps), wake
-(5.29%) and HOLD offset (0.86 mV) rows are met there, and the gating and wake steps (0.78 and
-0.90 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
+periods with all 16 phases in their slots; the spacing (5.45%), half-period (4.00 ps), wake
+(5.45%) and HOLD offset (0.87 mV) rows are met there, and the gating and wake steps (0.75 and
+0.81 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
 resistor length slip) are caught, and so is the layout's (an upper VCTRL strap that misses S0's first
 starving gate), which fails the line's LVS in signoff/dline.toml.
 
 `signoff/powerup.toml` powers the core up from 0 V as a chip is. The supply ramps in 1 ns (five
 corners) or 10 us (typical), RST stays high for 50 ns after it, EN rises as the supply arrives, and
-no node starts from an initial condition. Its `cp_start` bench starts the pump's bias alone through
-both ramps at every corner. On this tree the pump's cascode bias never starts and the loop never
-locks (listed in signoff/pending).
+no node starts from an initial condition. The core locks 39.6 to 84.0 ns after RST falls with all
+sixteen phases in their slots, and its locked figures are close to those of the loop bench, which
+starts from an operating point at full supply. Its `cp_start` bench starts the pump's bias alone
+through both ramps at every corner. Before the bias had a start-up path, it stayed at zero
+current after every power-up and the loop never locked (Design failures, Charge pump and
+control node).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
 slowest: the core relocked there in 197.3 ns (a `relock` run at slow on b156e74, schematic, not
-yet rerun on this tree, where slow_cold takes 7 ns longer), 2.7 ns inside the limit, and no row
-judges it. The `relock` bench wakes
+yet rerun on this tree), 2.7 ns inside the limit, and no row judges it. The `relock` bench wakes
 the core with VCTRL at 0 V and a clear cold flag and ends 230 ns later, eight periods of the
 slowest ring past the limit. Its lock is the loop bench's (REF to FB within 1% of the period),
 kept for at least eight periods to the end of the run.
@@ -176,8 +194,8 @@ Every unmet row is in signoff/pending with its cause, as are the parts not built
 line's return into the core, the model's long records, the test logic with its flow, the
 datasheet and the logic's planted fault.
 
-The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 2.89%, half-period
-error 2.28 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.41 mV from VCTRL, and the control
+The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.17%, half-period
+error 2.49 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.40 mV from VCTRL, and the control
 voltage held within 0.16 mV over the 5 us gated interval. Each block's share of the power is under
 Review runs.
 
@@ -208,14 +226,15 @@ model's ring with the transistor ring of the `ring` deck at the same corner.
 | slow | 374.6 | 370.7 | 1.07% | 71.4 |
 | slow_cold | 358.3 | 354.5 | 1.08% | 63.4 |
 | fast | 701.5 | 692.6 | 1.30% | 40.1 |
-| fast_hot | 647.8 | 638.1 | 1.52% | 36.0 |
+| fast_hot | 647.8 | 638.1 | 1.52% | 34.5 |
 
-The figures are from `make model` on this tree (model, with parameters from the schematic). The
-model's ring runs about 1.5% fast at every corner, because each stage is measured once with an
-edge shaped by one driving stage. The model locks sooner than the transistors (56.2 ns at typical,
-80.7 ns at slow), since its pump steps VCTRL by the whole charge of each comparison at once and
-its bias needs no settling; only its ring frequency is judged. The ring resistor slip of the
-planted faults moves the model's ring too and fails `model_ring_freq_typ`.
+The figures are from the `model` bench in the sign-off run of this tree (model, with parameters
+from the schematic). The model's ring runs about 1.5% fast at every corner, because each stage is
+measured once with an edge shaped by one driving stage. The model locks sooner than the
+transistors (56.2 ns at typical, 83.4 ns at slow), since its pump steps VCTRL by the whole charge
+of each comparison at once and its bias needs no settling; only its ring frequency is judged. The
+ring resistor slip of the planted faults moves the model's ring too and fails
+`model_ring_freq_typ`.
 
 `make model-records` runs the bench above and then a thousand wakes on the model with each
 corner's parameters, gated for 1 to 50 us (uniform, fixed seed), each judged over four periods
@@ -304,8 +323,8 @@ rerun.
 ### Longest gated interval
 
 Without bench leakage the control node droops 0.135 mV over the 5 us gated interval at slow and
-0.286 mV at fast_hot (`gated_droop_mv`, sign-off run of this tree), and the wake reads 4.16% and
-2.70%. With the bench leakage of `hold-leak` the wake reads 8.50% after 0.84 mV of droop and
+0.286 mV at fast_hot (`gated_droop_mv`, sign-off run of this tree), and the wake reads 4.69% and
+2.15%. With the bench leakage of `hold-leak` the wake reads 8.50% after 0.84 mV of droop and
 26.7% after 3.65 mV at slow, so at slow it reaches the 12% row at about 1.4 mV of droop (linear
 between the two runs), while at fast_hot it reads 4.72% after 4.56 mV. The droop is a leakage
 current on a fixed capacitance, so it grows in proportion to the gated time: at slow, 0.027 mV

@@ -55,6 +55,14 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 - **Locked line chattering by 7.6 ps at slow_cold.** With eight pump units a side (55 uA at slow_cold) the locked line moved by 4 to 14 ps between comparisons there, against the 5 ps ripple limit (`loop`). A fit of the run's comparisons gave about 0.078 mV of VCTRL per ps of phase error, nearly three times the pump current over the loop capacitance, and the line moves about 25 ps per mV there, so the loop gain per comparison was near 2. Tried in copies of that run: 3 pF on VCTRL gave a ripple of 5.6 ps, 4 pF 6.9 ps; four units a side gave 3.9 ps with 2 pF and 3.7 ps with 3 pF. Fix: four units a side with 2 pF; the ripple is now 3.2 ps at slow_cold and the lock takes 40 to 71 ns over the five corners.
 - **VCTRL stepped 0.6 to 3.1 mV at gating and back at wake.** The whole core moved VCTRL by 1.2 mV at typical, 0.55 mV at slow_cold and 2.9 mV at fast_hot 10 ns after EN fell (`loop`). The line alone on 2 pF, stopped after 20 ns at its lock voltage (a copy of the `stage` deck, not kept in the project), stepped by 0.6 to 2.0 mV over the five corners: while the line runs its starvers spend part of each period in saturation and hold less gate charge than when it stops. The step reverses at wake and leaves the line's running delay alone, but it hides the pump's own steps. Fix: a 0.5 um long nfet on VCTRL whose channel vanishes when the cuts open and forms when they close, sized on that copy, and four pump units instead of eight. Attempts, each in `loop` at the five corners and at ss, 1.62 V, -40 C with low passives: without the nfet and with eight pump units the gating step was 0.46 to 2.9 mV; with a 1.8/0.5 um nfet and four units it was 0.02 to 0.40 mV at the five corners but 0.70 mV (wake step 0.72 mV) at the slow cold crossing, where it over-cancels; with 1.4/0.5 um the crossing read 0.38 and 0.45 mV but fast_hot 1.18 and 1.13 mV. Kept: 1.8/0.5 um, which with the tap drivers below gives at most 0.39 mV (gating) and 0.41 mV (wake) at the five corners and 0.56 mV (gating) and 0.69 mV (wake) at the crossing, which stays listed.
 
+- **The pump's bias never started after power-up, so the loop never locked.** Every bench had started from a DC operating point at full supply, where the solver finds the bias running. Powered up from 0 V (`powerup` and `cp_start`, signoff/powerup.toml), VCN ended the 50 ns reset at 0.03 to 0.08 V against 0.94 to 1.02 V running, the pump sank nothing and the line stayed at 0.61 to 0.64 periods at every corner. VCN comes only from XMCN1, a mirror of PG, and PG carries current only through the sink cascodes that VCN gates, so the zero-current state is stable. Its capacitor, returned to VSS, also held VCN at 0 V through a fast ramp, and that of VCP, returned to VDD, held the pfet cascodes off. Attempts, each on the pump and control node alone (`cp_start` at the five corners, ramps of 1 ns and 10 us):
+  - An nfet from PG to VCN with its gate on NR. At slow_cold it closed into a second stable state, with PG and VCN tied at 0.60 V and NR at VDD, which the operating point found too.
+  - An nfet follower from RTOP into VCN with its gate on PG. After the 10 us ramp it stalled with VCN at 0.48 V, where the cascodes pass too little to pull NR down, so PG sagged and the follower let go.
+  - That follower and a second one from VCP into VCN. NR at VDD drove XMCP1 hard, which pulled VCP and VCN down to 0.17 and 0.27 V and held them there.
+  - An inverter on VCN that pulls PG down (a copy run before these, not kept). VCN overshot to 1.3 to 1.7 V at the end of the reset, because VCP still held the pfet diode's cascode off and PG collapsed.
+  - Both bus capacitors split between the rails, with an NR-gated follower into VCN. VCN started at 0.72 V at slow_cold, at the cascodes' threshold, and ended the reset 27% low.
+  Fix: XCVN returns to VDD and XCVP to VSS, so a fast power-up starts every cascode on. A weak follower from RTOP lifts VCN while NR stands above it, which happens only in the zero-current state, and a second follower charges NR from PG while the pfet diode carries no current yet, since the reference resistor alone takes about 25 ns there at slow_cold. Both draw from RTOP, which is cut while gated, and pass at most 10 pA while running (fast_hot). HOLD is tied to the reset switch's middle node during reset, because the buffer takes about 100 ns to slew up to VDD at slow. VCN now ends the reset within 1.60% of its running value at every corner after either ramp (`cp_start`), and the core locks 39.6 to 84.0 ns after RST falls with all 16 phases in their slots after the 1 ns ramp at every corner, and in 55.3 ns after the 10 us ramp at typical (`powerup`, schematic). The loop bench, which starts from an operating point, moved a little with the change: the lock at slow from 80.7 to 83.4 ns, the half-period error at slow_cold from 4.90 to 5.89 ps and spacing 15's mismatch sigma from 5.15% to 4.78% (sign-off run, schematic).
+
 ## Gated current
 
 - **35.1 uA gated at fast_hot against 15 uA.** The blocks' 0.15 um pfets sit off with the full supply across them while gated: 16.1 uA in the line and its tap drivers, 9.9 uA in the lock control, 4.2 uA in the ring, 3.1 uA in the phase detector and 1.4 uA in the pump (`make gated-current`, schematic). Fix: the line and its tap drivers run from a rail behind a 300/0.25 um pfet header, cut while EN is low; a three-inverter isolation buffer makes the line rest low, and nfet clamps hold every output there once the rail droops. The lock control's logic cells take 0.2 um pfets. The gated core now draws 12.4 uA at fast_hot, 0.008 uA of it in the line (`make gated-current`).
