@@ -455,23 +455,23 @@ line devices, which the line's table counts.
 ## CI
 
 `.ci/run` runs the unit tests, draws the delay line, then runs `signoff run` on each
-configuration in signoff/ side by side, and prints signoff/pending. On a clean clone of 46451ca
-with an empty HOME it took 37.2 minutes of wall time and 218.3 CPU minutes on 8 cores, with
-bertap and crossings at SIGNOFF OPEN, dline at SIGNOFF PASS and all four planted faults caught;
-the run of 4c3f58c, whose benches differ only in the model's isolation-buffer load, took 34.8 and
-208.0 on an otherwise idle machine. The same benches on d05f2ea took 43.8 minutes and 265.4 CPU minutes while
-other runs shared the machine, that of 1f83982, without the model and with the longer `cp` deck,
-43.2 and 248.5, and that of b0c6a1a, before the drawn line, 44.6 and 244.1. That is far above the
+configuration in signoff/ side by side, and prints signoff/pending. On a clean clone of b12c5c0
+with an empty HOME it took 45.5 minutes of wall time and 292.6 CPU minutes on 8 cores, with
+bertap and crossings at SIGNOFF OPEN, dline and powerup at SIGNOFF PASS and all four planted
+faults caught. The power-up configuration added six whole-core runs of 16 to 23 CPU minutes each
+to the 218.3 CPU minutes and 37.2 minutes of the clean-clone run of 46451ca. That is far above the
 150 CPU minutes that a 2-core machine can finish within two hours, and is listed in
 signoff/pending. A `loop` run at typical took 23.0 CPU minutes alone, so most of the sum is the
-benches' own cost, and the rest is the cores' sharing. Run by run, as timed in the clone of d05f2ea (wall time of each
-single-threaded ngspice process with the cores shared):
+benches' own cost, and the rest is the cores' sharing. Run by run, as timed in the clone of
+d05f2ea (wall time of each single-threaded ngspice process with the cores shared), with the
+power-up runs from the clone of b12c5c0:
 
 | Runs | Minutes each | In all |
 |---|---|---|
 | `loop`, five corners and the slow crossing (lock, 5 us gated, wake) | 23 to 38 | 177 |
 | `mismatch`, 20 samples | 3.0 to 4.2 | 74 |
 | `relock`, typical and slow_cold | 11 to 14 | 25 |
+| `powerup`, 1 ns ramp at five corners and 10 us ramp at typical | 21 to 36 | 172 |
 | `cp`, five corners, and again under the swapped-pump fault | 0.7 to 1.8 | 10 |
 | `model`, five corners, and again under the ring slip | 0.7 to 2.4 | 8 |
 | `ring` at eight corners and crossings, and the rest | under 1.8 | about 10 |
