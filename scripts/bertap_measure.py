@@ -191,6 +191,13 @@ def phases_good(rows, period):
     return float(np.sum(np.all(np.abs(offsets - ideal) <= period / 32, axis=0)))
 
 
+def window_figures(last, period):
+    """Phases in their slots, worst spacing error and half-period error over the rows of a window."""
+    return dict(phases_good=phases_good(last, period),
+                spacing_err_pct=100 * float(np.max(np.abs(spacing_errors(last, period)))),
+                half_period_err_ps=1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2))))
+
+
 def lock_figures(waves, vdd):
     """Figures of the cold start and the locked window that ends when EN falls."""
     time, taps, feedback, reference = edge_tables(waves, vdd)
@@ -223,9 +230,7 @@ def lock_figures(waves, vdd):
                               line_delay_periods=math.nan, ripple_ps=math.nan, lock_ns=math.nan,
                               duty_pct=math.nan, hold_offset_mv=math.nan)
     period = window_period(taps[0], last)
-    figures["phases_good"] = phases_good(last, period)
-    figures["spacing_err_pct"] = 100 * float(np.max(np.abs(spacing_errors(last, period))))
-    figures["half_period_err_ps"] = 1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2)))
+    figures |= window_figures(last, period)
     delay = line_delay(running, reference, period)
     figures["line_delay_periods"] = float(np.mean(delay[-WINDOW_PERIODS:]) / period)
     recent = delay[-RIPPLE_PERIODS:]
@@ -296,10 +301,8 @@ def lock_after(waves, vdd, moment):
     start = locked_from(line_delay(running, reference, period), period)
     locked = start is not None and len(running) - start >= WINDOW_PERIODS
     return dict(lock_ns=1e9 * float(running[start, 0] - moment) if locked else math.nan,
-                phases_good=phases_good(last, period),
-                spacing_err_pct=100 * float(np.max(np.abs(spacing_errors(last, period)))),
-                half_period_err_ps=1e12 * float(np.max(np.abs(last[:, 8] - last[:, 0] - period / 2))),
-                line_delay_periods=float(np.mean(line_delay(last, reference, period))) / period)
+                line_delay_periods=float(np.mean(line_delay(last, reference, period))) / period,
+                **window_figures(last, period))
 
 
 def relock_figures(waves, vdd):
