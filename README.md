@@ -455,8 +455,8 @@ line devices, which the line's table counts.
 ## CI
 
 `.ci/run` runs the unit tests, draws the delay line, then runs `signoff run` on each
-configuration in signoff/ side by side, and prints signoff/pending. On a clean clone of b12c5c0
-with an empty HOME it took 45.5 minutes of wall time and 292.6 CPU minutes on 8 cores, with
+configuration in signoff/ side by side, and prints signoff/pending. On a clean clone of 0914e0e
+with an empty HOME it took 45.1 minutes of wall time and 291.7 CPU minutes on 8 cores, with
 bertap and crossings at SIGNOFF OPEN, dline and powerup at SIGNOFF PASS and all four planted
 faults caught. The power-up configuration added six whole-core runs of 16 to 23 CPU minutes each
 to the 218.3 CPU minutes and 37.2 minutes of the clean-clone run of 46451ca. That is far above the

@@ -89,5 +89,5 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 ## Measurement
 
 - **Harmonic lock read as one period.** The first loop measurement took the period from the chain of tap edges, which reads 2T under a two-period lock. Fix: the period is taken from clk0out's own edges, and a test holds a two-period line.
-- **CI at 248 CPU minutes (open).** The clean-clone run of 1f83982 took 248.5 CPU minutes and 43.2 minutes on 8 cores, against 126.9 for 4db39eb. Since then the relock rows added two 230 ns runs of the whole core (28 minutes in that clone), the supply switch and its clamps added devices to every whole-core run, and the six loop runs took about 150 minutes and the twenty mismatch samples 61 (wall time of each run with the cores shared). The `cp` deck also ran a 5 us transient of the pump's settling after enable that no row judges, ten times a CI run with the swapped-pump fault. Fix so far: that run stands in its own deck (`cp_settle`, `make pump-settle`), which takes `cp` from about 3.8 to 1.3 minutes with its figures unchanged. The loop and mismatch runs still hold CI above the 150 CPU minutes that a 2-core machine finishes in two hours. The power-up configuration then added six whole-core runs of 16 to 23 CPU minutes each, and the clean-clone run of b12c5c0 took 292.6 CPU minutes and 45.5 minutes on 8 cores.
+- **CI at 248 CPU minutes (open).** The clean-clone run of 1f83982 took 248.5 CPU minutes and 43.2 minutes on 8 cores, against 126.9 for 4db39eb. Since then the relock rows added two 230 ns runs of the whole core (28 minutes in that clone), the supply switch and its clamps added devices to every whole-core run, and the six loop runs took about 150 minutes and the twenty mismatch samples 61 (wall time of each run with the cores shared). The `cp` deck also ran a 5 us transient of the pump's settling after enable that no row judges, ten times a CI run with the swapped-pump fault. Fix so far: that run stands in its own deck (`cp_settle`, `make pump-settle`), which takes `cp` from about 3.8 to 1.3 minutes with its figures unchanged. The loop and mismatch runs still hold CI above the 150 CPU minutes that a 2-core machine finishes in two hours. The power-up configuration then added six whole-core runs of 16 to 23 CPU minutes each, and the clean-clone run of 0914e0e took 291.7 CPU minutes and 45.1 minutes on 8 cores.
 - **Line delay measured from clk0out.** The line delay and the lock detection compared FB, a loop output, with clk0out, a main output. REF leads clk0out by 15 ps at typical and 28 ps at slow_cold, so both read about 1% of the period short, the whole lock tolerance, and a corner with a larger lead could read a settled loop as unlocked. Fix: both compare FB with REF, the loop output of the same tap driver as clk0out, and a test holds a REF lead of either sign that leaves the line delay unchanged.
