@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow slow_cold fast fast_hot
 PYTHON := python3
 
-.PHONY: test unit layout layout-png model model-records signoff typical stage-table crossings arming wake-from-zero gated-current hold-leak pump-mismatch pump-settle power mismatch-table comparison timed
+.PHONY: test unit layout layout-png model model-records signoff typical stage-table crossings arming arming-table wake-from-zero gated-current hold-leak pump-mismatch pump-settle power mismatch-table comparison timed
 
 # Unit tests of the measurement scripts, then every configuration whole. The configurations run
 # side by side, each into its own log, which is printed once all have ended.
@@ -75,6 +75,14 @@ crossings:
 	status=0; for bench in ring stage pfd lockctl cp ctrl_reset; do \
 	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 3 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# The arming sweep's corner parameters: line delay against a held VCTRL at the five corners
+# (line_hold), and the quadratic that gives VCTRL for a starting delay, printed for
+# signoff/arming.toml.
+arming-table:
+	rm -rf build/arming_table
+	$(SIGNOFF) sim signoff/arming.toml line_hold --corner typical,slow,slow_cold,fast,fast_hot -j 5 --out build/arming_table
+	$(PYTHON) scripts/bertap_arming.py signoff/arming.toml build/arming_table/spec/line_hold
 
 # Wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods at typical.
 ARMING_VCTRL := 1.15 0.905 0.87 0.825

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the Bertap loop, mismatch, relock and power-up benches, from the binary raw files that the decks write."""
+"""Figures of the Bertap loop, mismatch, relock, power-up and arming benches, from the binary raw files that the decks write."""
 
 import argparse
 import math
@@ -313,6 +313,14 @@ def relock_figures(waves, vdd):
     return dict(relock_ns=found["lock_ns"], phases_good=found["phases_good"])
 
 
+def arming_figures(waves, vdd):
+    """Time from EN rising to the start of the locked run that ends the wake, with the line delay
+    and the phases in their slots over its last periods."""
+    time = vector(waves, "time")
+    found = lock_after(waves, vdd, wake_moment(waves, time, vdd))
+    return {name: found[name] for name in ("lock_ns", "line_delay_periods", "phases_good")}
+
+
 def powerup_figures(waves, vdd):
     """Lock after the power-up reset, from RST's last fall, with the locked figures of its end."""
     time = vector(waves, "time")
@@ -353,8 +361,8 @@ def mismatch_figures(waves, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "mismatch", "relock", "powerup"])
-    parser.add_argument("raw", nargs="+", help="loop: the lock and the wake raw files; mismatch, relock, powerup: one raw file")
+    parser.add_argument("bench", choices=["loop", "mismatch", "relock", "powerup", "arming"])
+    parser.add_argument("raw", nargs="+", help="loop: the lock and the wake raw files; mismatch, relock, powerup, arming: one raw file")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -366,7 +374,8 @@ def main(argv=None):
         else:
             if len(waves) != 1:
                 raise MeasureError(f"the {arguments.bench} bench needs one raw file")
-            measure = dict(mismatch=mismatch_figures, relock=relock_figures, powerup=powerup_figures)
+            measure = dict(mismatch=mismatch_figures, relock=relock_figures, powerup=powerup_figures,
+                           arming=arming_figures)
             figures = measure[arguments.bench](waves[0], arguments.vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

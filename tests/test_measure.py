@@ -322,7 +322,7 @@ def test_relock_without_enable_fails(tmp_path):
     assert measure.main(["relock", str(path), "--vdd", "1.8"]) == 1
 
 
-@pytest.mark.parametrize("bench", ["relock", "powerup"])
+@pytest.mark.parametrize("bench", ["relock", "powerup", "arming"])
 def test_one_file_bench_garbled_file_fails(capsys, bench):
     path = Path(__file__).parent / "cases" / "relock_garbled.raw"
     assert measure.main([bench, str(path), "--vdd", "1.8"]) == 1
@@ -417,6 +417,45 @@ def test_powerup_without_reset_fall_fails(tmp_path):
 def test_powerup_printed_names(tmp_path, capsys):
     assert printed_names(tmp_path, capsys, "powerup", powerup_core()) == {
         "lock_ns", "phases_good", "spacing_err_pct", "half_period_err_ps", "line_delay_periods"}
+
+
+# ARMING SWEEP
+
+def arming(tmp_path, waves):
+    return measured(tmp_path, waves, "arming")
+
+
+def test_arming_lock_from_the_wake(tmp_path):
+    """Locks on the edge at 120.3 ns, 90.3 ns after EN rises."""
+    found = arming(tmp_path, relock_core(delay=lambda edge: PERIOD if edge > 120e-9 else 1.3 * PERIOD))
+    assert found["lock_ns"] == pytest.approx(90.3, abs=0.01)
+    assert found["line_delay_periods"] == pytest.approx(1, abs=1e-4)
+    assert found["phases_good"] == 16
+
+
+def test_arming_on_two_periods(tmp_path):
+    found = arming(tmp_path, relock_core(delay=lambda edge: 2 * PERIOD, stage=PERIOD / 8))
+    assert math.isnan(found["lock_ns"])
+    assert found["line_delay_periods"] == pytest.approx(2, abs=1e-3)
+    assert found["phases_good"] < 16
+
+
+def test_arming_line_delay_off_the_band(tmp_path):
+    found = arming(tmp_path, relock_core(delay=lambda edge: 1.03 * PERIOD))
+    assert math.isnan(found["lock_ns"])
+    assert found["line_delay_periods"] == pytest.approx(1.03, abs=1e-4)
+
+
+def test_arming_without_enable_fails(tmp_path):
+    waves = relock_core()
+    del waves["v(en)"]
+    path = tmp_path / "arming.raw"
+    write_raw(path, waves)
+    assert measure.main(["arming", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_arming_printed_names(tmp_path, capsys):
+    assert printed_names(tmp_path, capsys, "arming", relock_core()) == {"lock_ns", "line_delay_periods", "phases_good"}
 
 
 # BAD INPUT

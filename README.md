@@ -32,8 +32,9 @@ edge passes one starved fall and one free rise, so a stage's rise and fall delay
 construction and the clock's duty cycle is carried down the line. The lock control releases the
 phase detector on the rising edge of MID, the line's midpoint, after counting four REF edges at a
 cold start or one at a wake. The next two events are then the FB edge of the counted REF edge and
-the following REF edge, so no harmonic pairing can be reached for any line delay below two
-periods.
+the following REF edge, so no harmonic pairing can be reached for a line delay below two periods
+while the detector leaves reset before that REF edge. At typical it does not for a warm wake from
+1.6 to 1.85 periods, which locks at two periods (arming rows, listed).
 
 A gated interval long enough for VCTRL to droop below threshold leaves the line too long or
 dead. The lock control then holds RSTC for 32 REF edges and starts cold. It does so when a second
@@ -136,6 +137,9 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | powerup_half_period (project row) | 10 ps | 6.42 ps | slow_cold | met |
 | powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.21% | typical, 10 us ramp | met |
 | bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
+| arming_no_harmonic (project row) | 0.98 to 1.02 periods | 2.005 from 1.6 to 1.85 periods | typical | unmet |
+| arming_function (project row) | 16 phases | 1 from 1.6 to 1.85 periods | typical | unmet |
+| arming_lock_time (project row) | 200 ns | no lock from 1.6 to 1.85 periods | typical | unmet |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
@@ -154,6 +158,16 @@ starts from an operating point at full supply. Its `cp_start` bench starts the p
 through both ramps at every corner. Before the bias had a start-up path, it stayed at zero
 current after every power-up and the loop never locked (Design failures, Charge pump and
 control node).
+
+`signoff/arming.toml` wakes the core with its cold flag clear, as after every gated interval, and
+the line held at 1.4 to 2.0 periods in steps of 0.05 at each of the five corners, and judges the
+lock that follows on the line delay, the phases and the lock time from EN rising (`arming_sweep`).
+Each corner's control voltage for a starting delay is a quadratic in its logarithm, fitted by
+`make arming-table` to the line delay that the whole core reads with VCTRL held in steps by an
+ideal source (`line_hold`); it misses that table by at most 0.0074 periods. On this tree the sweep
+has been run at typical only, where wakes from 1.6 to 1.85 periods lock at 2.005 periods
+with one phase in its slot, those from 1.4 to 1.55 lock in 58.6 ns and those from 1.9 to 2.0
+relock through the recovery in 127.8 ns (`signoff sim` of `arming_sweep` at typical).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
@@ -331,8 +345,9 @@ current on a fixed capacitance, so it grows in proportion to the gated time: at 
 per us, it reaches 1.4 mV after about 50 us; at fast_hot, 0.057 mV per us, 4.56 mV takes 80 us
 and the wake is still met there. The longest gated interval that still meets the wake row is
 therefore about 50 us, set by slow. A longer interval wakes with a larger spacing error that the
-loop removes within its lock time; once the droop starves the line, the lock control's recovery
-relocks from a cold start (`relock`).
+loop removes within its lock time, except where it leaves the line at 1.6 to 1.85 periods, where
+the loop locks at two periods (arming rows, listed); once the droop starves the line, the lock
+control's recovery relocks from a cold start (`relock`).
 
 ### Line mismatch by device group
 
@@ -505,7 +520,7 @@ Run the unit tests and the sign-off, as CI does:
     make test
 
 Other make targets run the longer checks of the design review (`stage-table`, `crossings`,
-`arming`, `wake-from-zero`, `gated-current`, `hold-leak`, `pump-mismatch`, `pump-settle`, `power`,
+`arming`, `arming-table`, `wake-from-zero`, `gated-current`, `hold-leak`, `pump-mismatch`, `pump-settle`, `power`,
 `comparison`, `timed`, `model-records`); each writes under `build/`.
 `mismatch-table` also reads the mismatch rows of a sign-off run, by default from
 `build/signoff/bertap/spec` after `make signoff`, or from another run's spec folder:
