@@ -44,12 +44,21 @@ Xcpen2 cpenb CPEN VDD VSS bertap_lockctl_fastinvbig
 Xbias cpenb rstb BIAS VDD VSS bertap_lockctl_fastnand2
 
 * LOST-LOCK RECOVERY
-* A second REF edge after the count, before the MID edge arms, trips the
-* recovery latch. It holds RSTC while a ripple counter takes 32 REF edges.
+* A second REF edge after the count trips the recovery latch if it comes before
+* ARM has held for the trip delay: the line is then longer than two periods, or
+* MID came so soon before that REF edge that the phase detector, still in
+* reset, would lose it and pair the next REF edge with an early FB. The trip
+* delay, armd and two more inverters, outlasts the detector's release (0.6 ns
+* after ARM against 0.25 ns at typical). The latch holds RSTC while a ripple
+* counter takes 32 REF edges.
 * The ripple can take a whole period to settle, so its end is resampled on REF
 * and RSTC always falls just after a REF edge, well clear of the next count.
 * The resample adds one or two edges, 33 or 34 in all.
-Xtripd doneb ARM tripd VDD VSS bertap_lockctl_nor2
+XMtd1p armt1 armd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, the trip's margin past the detector's release
+XMtd1n armt1 armd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, the trip's margin past the detector's release
+XMtd2p armt armt1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, the trip's margin past the detector's release
+XMtd2n armt armt1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, the trip's margin past the detector's release
+Xtripd doneb armt tripd VDD VSS bertap_lockctl_nor2
 Xtrip tripd refi extclrb trip tripb VDD VSS bertap_lockctl_dff
 Xrecov recovb recsync extclr recov VDD VSS bertap_lockctl_nor3
 Xrecovb trip watchtrip recov recovb VDD VSS bertap_lockctl_nor3

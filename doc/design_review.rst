@@ -37,9 +37,11 @@ those runs are in the README and in the make targets' output folders under ``bui
        than T, and the loop settles at two periods.
      - serious
      - The PFD is released on the MID edge that follows the counted REF edge, which pairs
-       correctly for any line delay below 2T.
-     - ``make arming`` (wakes armed from 0.6, 0.9, 1.1 and 1.4 periods, judged on the locked
-       line delay); ``no_harmonic`` at five corners.
+       correctly for any line delay below 2T once the PFD has left reset. A REF edge that comes
+       before ARM has held for the trip delay trips the recovery (S3, L10).
+     - ``arming_no_harmonic``, ``arming_function`` and ``arming_lock_time`` (warm wakes from a
+       line held at 1.4 to 2.0 periods, every corner but fast); ``make arming`` (wakes armed
+       from 0.6, 0.9, 1.1 and 1.4 periods at typical); ``no_harmonic`` at five corners.
    * - R4
      - A pump pulse is never wider than T - D, so a 1 V travel takes 200 to 315 ns with the
        nominal pump alone.
@@ -121,11 +123,13 @@ those runs are in the README and in the make targets' output folders under ``bui
      - After a gated interval long enough for VCTRL to droop below threshold, MID never rises,
        or the line exceeds 2T, and the loop stays dead or locks at two periods.
      - serious
-     - If a second REF edge arrives before the arming MID edge, or eight ring periods (line_in)
-       pass after the clear without ARM, the lock control raises RSTC for 32 REF edges and runs
-       the cold start. The ring count covers a droop that stops REF too.
+     - If the REF edge after the count arrives before ARM has held for the trip delay, longer
+       than the PFD's release, or eight ring periods (line_in) pass after the clear without ARM,
+       the lock control raises RSTC for 32 REF edges and runs the cold start. The ring count
+       covers a droop that stops REF too.
      - ``lockctl`` bench (recovery with MID held low, and with REF stopped); ``relock_time`` and
-       ``relock_function`` from ``relock``, a wake from VCTRL at 0 V, at typical and slow_cold.
+       ``relock_function`` from ``relock``, a wake from VCTRL at 0 V, at typical and slow_cold;
+       the arming rows, wakes from 1.4 to 2.0 periods at every corner but fast.
    * - S4
      - A boosted step from a short line can carry the delay past 2T, after which the PFD pairs
        for a two-period lock.
@@ -222,3 +226,9 @@ those runs are in the README and in the make targets' output folders under ``bui
      - Bus capacitors to the rail that turns the cascodes on, two start-up followers, HOLD tied
        high in reset.
      - ``powerup`` rows and ``bias_start``.
+   * - L10
+     - A warm wake from a 1.6 to 1.85 period line locked at two: the next REF edge found the
+       PFD in reset, and the recovery missed it.
+     - serious
+     - The trip waits for ARM delayed past the PFD's release.
+     - Arming rows.

@@ -32,15 +32,17 @@ edge passes one starved fall and one free rise, so a stage's rise and fall delay
 construction and the clock's duty cycle is carried down the line. The lock control releases the
 phase detector on the rising edge of MID, the line's midpoint, after counting four REF edges at a
 cold start or one at a wake. The next two events are then the FB edge of the counted REF edge and
-the following REF edge, so no harmonic pairing can be reached for a line delay below two periods
-while the detector leaves reset before that REF edge. At typical it does not for a warm wake from
-1.6 to 1.85 periods, which locks at two periods (arming rows, listed).
+the following REF edge, which the detector pairs correctly for any line delay below two periods
+once it has left reset.
 
-A gated interval long enough for VCTRL to droop below threshold leaves the line too long or
-dead. The lock control then holds RSTC for 32 REF edges and starts cold. It does so when a second
-REF edge follows the count before MID arms, or when eight ring periods pass after the clear
-without ARM. The second case covers a control node drooped so far that the starved first stage
-stops REF too. Its watchdog counts the isolation buffer's output (line_in), which runs whatever
+A gated interval long enough for VCTRL to droop leaves the line too long or dead. The lock
+control then holds RSTC for 32 REF edges and starts cold. It does so when the REF edge after the
+count comes before ARM has held for the trip delay, or when eight ring periods pass after the
+clear without ARM. The trip delay, ARM through four long-channel inverters, outlasts the
+detector's release (0.61 against 0.24 ns at typical), so a REF edge that the detector could lose
+always trips the recovery, and no harmonic pairing can be reached from any starting line delay.
+A warm wake from about 1.3 periods or longer relocks from a cold start. The second case covers
+a control node drooped so far that the starved first stage stops REF too. Its watchdog counts the isolation buffer's output (line_in), which runs whatever
 VCTRL is, and it is held clear once ARM rises.
 
 ## Pins
@@ -137,9 +139,9 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | powerup_half_period (project row) | 10 ps | 6.42 ps | slow_cold | met |
 | powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.21% | typical, 10 us ramp | met |
 | bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
-| arming_no_harmonic (project row) | 0.98 to 1.02 periods | 2.005 from 1.6 to 1.85 periods | typical | unmet |
-| arming_function (project row) | 16 phases | 1 from 1.6 to 1.85 periods | typical | unmet |
-| arming_lock_time (project row) | 200 ns | no lock from 1.6 to 1.85 periods | typical | unmet |
+| arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0020 to 1.0031 | slow_cold | met, not judged at fast (listed) |
+| arming_function (project row) | 16 phases | 16 | every start, four corners | met, not judged at fast (listed) |
+| arming_lock_time (project row) | 200 ns | 169.2 ns (127.8 at typical) | slow | met, not judged at fast (listed) |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
@@ -160,14 +162,17 @@ current after every power-up and the loop never locked (Design failures, Charge 
 control node).
 
 `signoff/arming.toml` wakes the core with its cold flag clear, as after every gated interval, and
-the line held at 1.4 to 2.0 periods in steps of 0.05 at each of the five corners, and judges the
-lock that follows on the line delay, the phases and the lock time from EN rising (`arming_sweep`).
-Each corner's control voltage for a starting delay is a quadratic in its logarithm, fitted by
-`make arming-table` to the line delay that the whole core reads with VCTRL held in steps by an
-ideal source (`line_hold`); it misses that table by at most 0.0074 periods. On this tree the sweep
-has been run at typical only, where wakes from 1.6 to 1.85 periods lock at 2.005 periods
-with one phase in its slot, those from 1.4 to 1.55 lock in 58.6 ns and those from 1.9 to 2.0
-relock through the recovery in 127.8 ns (`signoff sim` of `arming_sweep` at typical).
+the line held at 1.4 to 2.0 periods in steps of 0.05, and judges the lock that follows on the line
+delay, the phases and the lock time from EN rising (`arming_sweep`). Each corner's control voltage
+for a starting delay is a quadratic in its logarithm, fitted by `make arming-table` to the line
+delay that the whole core reads with VCTRL held in steps by an ideal source (`line_hold`); it
+misses that table by at most 0.0074 periods. Every wake of the sweep trips the recovery and
+relocks from a cold start, in the same time from every starting delay at a corner: 127.8 ns at
+typical, 169.2 ns at slow and 163.0 ns at slow_cold, with all sixteen phases in their slots
+(sign-off run of the configuration, schematic). The rows are not judged at fast, where one wake
+takes about 32 CPU minutes (listed). Before the trip waited for the detector's release, wakes from
+1.6 to 1.85 periods locked at 2.005 periods at typical with one phase in its slot (Design
+failures, Phase detector and lock control).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
@@ -345,9 +350,9 @@ current on a fixed capacitance, so it grows in proportion to the gated time: at 
 per us, it reaches 1.4 mV after about 50 us; at fast_hot, 0.057 mV per us, 4.56 mV takes 80 us
 and the wake is still met there. The longest gated interval that still meets the wake row is
 therefore about 50 us, set by slow. A longer interval wakes with a larger spacing error that the
-loop removes within its lock time, except where it leaves the line at 1.6 to 1.85 periods, where
-the loop locks at two periods (arming rows, listed); once the droop starves the line, the lock
-control's recovery relocks from a cold start (`relock`).
+loop removes within its lock time. Once the droop lengthens the line to about 1.3 periods, the
+lock control's recovery relocks from a cold start, within the lock-time limit from any starting
+line delay (arming rows from 1.4 to 2.0 periods, `relock` from 0 V).
 
 ### Line mismatch by device group
 
