@@ -232,3 +232,9 @@ those runs are in the README and in the make targets' output folders under ``bui
      - serious
      - The trip waits for ARM delayed past the PFD's release.
      - Arming rows.
+   * - L11
+     - With the extracted line at the slow cold crossing the loop did not lock within 200 ns;
+       the documents named only the shortest line there.
+     - moderate
+     - Listed with the drawn line's return into the core.
+     - ``layout`` entry in signoff/pending.

@@ -310,8 +310,8 @@ line takes 1.43 ns from REF to FB at typical, against 1.10 ns for the schematic 
 The core's rows are not yet judged on the extracted line. With its layout key in
 signoff/bertap.toml and signoff/crossings.toml, the ring bench reads `line_min` at 0.764 periods
 at fast_hot (0.8 allowed) but 0.908 at ss, 1.62 V, -40 C with low passives (0.693 on the
-schematic), and the power bench read 4.36 mW at typical with an earlier cut of the layout (4 mW
-allowed), the line alone 2.71 mW against 2.03. Both rows are met on the schematic and may not be
+schematic), where the loop also fails to lock within 200 ns, and the power bench read 4.36 mW
+at typical with an earlier cut of the layout (4 mW allowed), the line alone 2.71 mW against 2.03. Both rows are met on the schematic and may not be
 given up, so signoff/pending keeps the line's return into the core open until the line's sizes and
 the core's power budget allow for the drawn wiring (Design failures, Drawn delay line).
 
