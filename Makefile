@@ -46,11 +46,22 @@ model-records: model
 layout-png: layout
 	$(PYTHON_EXE) layout/bertap_dline_png.py
 
+# Each ngspice run of the whole core holds about 1 GB, and side by side the configurations started
+# as many runs as there are cores each, which ran the 24 GB machine out of memory. Each now takes
+# at most the runs given here: 18 whole-core runs in all.
+JOBS_bertap := 6
+JOBS_powerup := 6
+JOBS_crossings := 3
+JOBS_arming := 3
+JOBS_dline := 2
+
 signoff:
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  case $$name in bertap) jobs=$(JOBS_bertap);; powerup) jobs=$(JOBS_powerup);; crossings) jobs=$(JOBS_crossings);; \
+	    arming) jobs=$(JOBS_arming);; dline) jobs=$(JOBS_dline);; *) jobs=2;; esac; \
+	  ( $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -40,7 +40,7 @@ those runs are in the README and in the make targets' output folders under ``bui
        correctly for any line delay below 2T once the PFD has left reset. A REF edge that comes
        before ARM has held for the trip delay trips the recovery (S3, L10).
      - ``arming_no_harmonic``, ``arming_function`` and ``arming_lock_time`` (warm wakes from a
-       line held at 1.4 to 2.0 periods, every corner but fast); ``make arming`` (wakes armed
+       line held at 1.4 to 2.0 periods, at typical in CI); ``make arming`` (wakes armed
        from 0.6, 0.9, 1.1 and 1.4 periods at typical); ``no_harmonic`` at five corners.
    * - R4
      - A pump pulse is never wider than T - D, so a 1 V travel takes 200 to 315 ns with the
@@ -129,7 +129,7 @@ those runs are in the README and in the make targets' output folders under ``bui
        covers a droop that stops REF too.
      - ``lockctl`` bench (recovery with MID held low, and with REF stopped); ``relock_time`` and
        ``relock_function`` from ``relock``, a wake from VCTRL at 0 V, at typical and slow_cold;
-       the arming rows, wakes from 1.4 to 2.0 periods at every corner but fast.
+       the arming rows, wakes from 1.4 to 2.0 periods at typical in CI.
    * - S4
      - A boosted step from a short line can carry the delay past 2T, after which the PFD pairs
        for a two-period lock.
