@@ -110,34 +110,34 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | ring_freq_typ | 475 to 525 MHz | 506.6 MHz | typical | met |
 | ring_freq | 300 to 800 MHz | 354.5 to 692.6 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
-| spacing | 12% of T/16 | 6.45% | fast | met |
-| half_period | 10 ps | 5.89 ps | slow_cold | met |
+| spacing | 12% of T/16 | 6.39% | fast | met |
+| half_period | 10 ps | 5.75 ps | slow_cold | met |
 | lock_time | 200 ns | 83.4 ns (39.0 at fast) | slow | met |
 | no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
-| loop_ripple | 5 ps | 2.33 ps | slow_cold | met |
+| loop_ripple | 5 ps | 3.68 ps | slow_cold | met |
 | power_typ | 4 mW | 3.778 mW | typical | met |
 | cp_amp_phase_margin | 60 deg | 67.3 deg | fast | met |
-| wake | 12% of T/16 | 6.69% (3.86% at typical) | fast | met |
+| wake | 12% of T/16 | 6.93% (3.31% at typical) | fast | met |
 | gated_current | 15 uA | 12.4 uA | fast_hot | met |
 | mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.29% to 2.81% | typical, 20 samples | met |
-| mismatch_spacing_15 | sigma 3% of T/16 | 4.78% | typical, 20 samples | unmet |
+| mismatch_spacing_15 | sigma 3% of T/16 | 4.97% | typical, 20 samples | unmet |
 | line_min (project row) | 0.8 periods | 0.636 | fast_hot | met |
 | pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
-| gate_step (project row) | 0.5 mV | 0.34 mV | slow_cold | met |
-| wake_step (project row) | 0.5 mV | 0.40 mV | slow_cold | met |
-| hold_offset (project row) | 2 mV | 0.83 mV | slow_cold | met |
+| gate_step (project row) | 0.5 mV | 0.26 mV | fast_hot | met |
+| wake_step (project row) | 0.5 mV | 0.41 mV | slow_cold | met |
+| hold_offset (project row) | 2 mV | 0.82 mV | slow_cold | met |
 | relock_time (project row) | 200 ns | 182.6 ns (130.8 at typical) | slow_cold | met |
 | relock_function (project row) | 16 phases | 16 | typical, slow_cold | met |
-| spacing_stretch | 6% | 6.45% | fast | stretch, missed |
+| spacing_stretch | 6% | 6.39% | fast | stretch, missed |
 | duty_stretch | 47% to 53% | 51.24% to 52.79% | slow | stretch, met |
 | model_ring_freq | 3% | 1.07% to 1.64% (model against transistors) | typical | met |
 | model_ring_freq_typ (project row) | 475 to 525 MHz | 514.9 MHz (model) | typical | met |
 | powerup_function, powerup_slow_function (project rows) | 16 phases | 16 | every corner, both ramps | met |
 | powerup_lock_time (project row) | 200 ns | 84.0 ns (39.6 at fast) | slow | met |
 | powerup_no_harmonic (project row) | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
-| powerup_spacing (project row) | 12% of T/16 | 6.53% | fast | met |
-| powerup_half_period (project row) | 10 ps | 6.42 ps | slow_cold | met |
-| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.21% | typical, 10 us ramp | met |
+| powerup_spacing (project row) | 12% of T/16 | 6.42% | fast | met |
+| powerup_half_period (project row) | 10 ps | 5.50 ps | slow_cold | met |
+| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.04% | typical, 10 us ramp | met |
 | bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
 | arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0020 | typical, in CI | met; other corners listed |
 | arming_function (project row) | 16 phases | 16 | typical, in CI | met; other corners listed |
@@ -146,9 +146,9 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
 line is 0.47 to 0.74 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.004
-periods with all 16 phases in their slots; the spacing (5.45%), half-period (4.00 ps), wake
-(5.45%) and HOLD offset (0.87 mV) rows are met there, and the gating and wake steps (0.75 and
-0.81 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
+periods with all 16 phases in their slots; the spacing (5.34%), half-period (3.79 ps), wake
+(5.38%) and HOLD offset (0.87 mV) rows are met there, and the gating and wake steps (0.76 and
+0.79 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
 resistor length slip) are caught, and so is the layout's (an upper VCTRL strap that misses S0's first
 starving gate), which fails the line's LVS in signoff/dline.toml.
 
@@ -215,8 +215,8 @@ Every unmet row is in signoff/pending with its cause, as are the parts not built
 line's return into the core, the model's long records, the test logic with its flow, the
 datasheet and the logic's planted fault.
 
-The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.17%, half-period
-error 2.49 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.40 mV from VCTRL, and the control
+The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.04%, half-period
+error 2.38 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.41 mV from VCTRL, and the control
 voltage held within 0.16 mV over the 5 us gated interval. Each block's share of the power is under
 Review runs.
 
@@ -344,8 +344,8 @@ rerun.
 ### Longest gated interval
 
 Without bench leakage the control node droops 0.135 mV over the 5 us gated interval at slow and
-0.286 mV at fast_hot (`gated_droop_mv`, sign-off run of this tree), and the wake reads 4.69% and
-2.15%. With the bench leakage of `hold-leak` the wake reads 8.50% after 0.84 mV of droop and
+0.286 mV at fast_hot (`gated_droop_mv`, sign-off run of this tree), and the wake reads 4.26% and
+2.76%. With the bench leakage of `hold-leak` the wake reads 8.50% after 0.84 mV of droop and
 26.7% after 3.65 mV at slow, so at slow it reaches the 12% row at about 1.4 mV of droop (linear
 between the two runs), while at fast_hot it reads 4.72% after 4.56 mV. The droop is a leakage
 current on a fixed capacitance, so it grows in proportion to the gated time: at slow, 0.027 mV
@@ -477,12 +477,15 @@ line devices, which the line's table counts.
 ## CI
 
 `.ci/run` runs the unit tests, draws the delay line, then runs `signoff run` on each
-configuration in signoff/ side by side, and prints signoff/pending. On a clean clone of 0914e0e
-with an empty HOME it took 45.1 minutes of wall time and 291.7 CPU minutes on 8 cores, with
-bertap and crossings at SIGNOFF OPEN, dline and powerup at SIGNOFF PASS and all four planted
-faults caught. The power-up configuration added six whole-core runs of 16 to 23 CPU minutes each
-to the 218.3 CPU minutes and 37.2 minutes of the clean-clone run of 46451ca. That is far above the
-150 CPU minutes that a 2-core machine can finish within two hours, and is listed in
+configuration in signoff/ side by side, and prints signoff/pending. Each whole-core ngspice run
+holds about 1 GB, so the Makefile caps each configuration's runs, 18 in all: the clean-clone run
+of 22b0999, whose five configurations each started as many runs as there are cores, went past the
+machine's 24 GB and the kernel killed its loop runs. On a clean clone of 8b211f3 with an empty
+HOME CI took 56.4 minutes of wall time and 363.3 CPU minutes on 8 cores, with bertap and crossings
+at SIGNOFF OPEN, dline, powerup and arming at SIGNOFF PASS and all four planted faults caught. The
+arming configuration's thirteen wakes at typical came on top of the 291.7 CPU minutes and 45.1
+minutes of the clean-clone run of 0914e0e. That is far above the 150 CPU minutes that a 2-core
+machine can finish within two hours, and is listed in
 signoff/pending. A `loop` run at typical took 23.0 CPU minutes alone, so most of the sum is the
 benches' own cost, and the rest is the cores' sharing. Run by run, as timed in the clone of
 d05f2ea (wall time of each single-threaded ngspice process with the cores shared), with the
