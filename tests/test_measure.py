@@ -314,12 +314,13 @@ def test_relock_dead_core(tmp_path):
     assert found["phases_good"] == 0
 
 
-def test_relock_without_enable_fails(tmp_path):
+@pytest.mark.parametrize("bench", ["relock", "arming"])
+def test_wake_bench_without_enable_fails(tmp_path, bench):
     waves = relock_core()
     del waves["v(en)"]
-    path = tmp_path / "relock.raw"
+    path = tmp_path / f"{bench}.raw"
     write_raw(path, waves)
-    assert measure.main(["relock", str(path), "--vdd", "1.8"]) == 1
+    assert measure.main([bench, str(path), "--vdd", "1.8"]) == 1
 
 
 @pytest.mark.parametrize("bench", ["relock", "powerup", "arming"])
@@ -444,14 +445,6 @@ def test_arming_line_delay_off_the_band(tmp_path):
     found = arming(tmp_path, relock_core(delay=lambda edge: 1.03 * PERIOD))
     assert math.isnan(found["lock_ns"])
     assert found["line_delay_periods"] == pytest.approx(1.03, abs=1e-4)
-
-
-def test_arming_without_enable_fails(tmp_path):
-    waves = relock_core()
-    del waves["v(en)"]
-    path = tmp_path / "arming.raw"
-    write_raw(path, waves)
-    assert measure.main(["arming", str(path), "--vdd", "1.8"]) == 1
 
 
 def test_arming_printed_names(tmp_path, capsys):
