@@ -48,8 +48,8 @@ Xbias cpenb rstb BIAS VDD VSS bertap_lockctl_fastnand2
 * ARM has held for the trip delay: the line is then longer than two periods, or
 * MID came so soon before that REF edge that the phase detector, still in
 * reset, would lose it and pair the next REF edge with an early FB. The trip
-* delay, armd and two more inverters, outlasts the detector's release (0.6 ns
-* after ARM against 0.25 ns at typical). The latch holds RSTC while a ripple
+* delay, armd and two more inverters, outlasts the detector's release (0.61 ns
+* after ARM against 0.24 ns at typical). The latch holds RSTC while a ripple
 * counter takes 32 REF edges.
 * The ripple can take a whole period to settle, so its end is resampled on REF
 * and RSTC always falls just after a REF edge, well clear of the next count.

@@ -26,8 +26,8 @@ def hold_table(waves, vdd):
     The line starts clean at the wake, so the n-th FB edge after the first REF edge belongs to the
     n-th REF edge. An edge counts where VCTRL is the same at REF and at FB. The table ends at the
     first dwell whose line is not longer than the one before, or longer by LONGEST_STEP or more:
-    there the line, too slow to carry a pulse, has lost one and the count pairs each REF edge with
-    the FB edge of the next."""
+    there the line, too slow to carry a pulse, has lost one, or a spurious FB edge came, and the
+    count pairs each REF edge with the FB edge of another."""
     time = measure.vector(waves, "time")
     control = measure.vector(waves, "vctrl")
     reference = measure.crossings(time, measure.vector(waves, "ref"), vdd / 2)
