@@ -15,6 +15,7 @@ XM1 DUMMY HALF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XM2 DUMMY HALF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the tap driver input
 Cwire_half HALF VSS 1f $ stage node route
 Cwire_out OUT VSS 1f $ stage node route
+Cwire_dummy DUMMY VSS 1f $ dummy output route, 0.94 fF in the drawn line
 .ends
 
 * TAP DRIVER
@@ -81,6 +82,21 @@ XT16 TAP16 CLK16 TST16 FB VDD VSS bertap_dline_tap
 Cwire_ref REF VSS 3f
 Cwire_mid MID VSS 3f
 Cwire_fb FB VSS 3f
+* Spare loop outputs, 1.28 fF each in the drawn line
+Cwire_loop1 LOOP1 VSS 1.3f
+Cwire_loop2 LOOP2 VSS 1.3f
+Cwire_loop3 LOOP3 VSS 1.3f
+Cwire_loop4 LOOP4 VSS 1.3f
+Cwire_loop5 LOOP5 VSS 1.3f
+Cwire_loop6 LOOP6 VSS 1.3f
+Cwire_loop7 LOOP7 VSS 1.3f
+Cwire_loop9 LOOP9 VSS 1.3f
+Cwire_loop10 LOOP10 VSS 1.3f
+Cwire_loop11 LOOP11 VSS 1.3f
+Cwire_loop12 LOOP12 VSS 1.3f
+Cwire_loop13 LOOP13 VSS 1.3f
+Cwire_loop14 LOOP14 VSS 1.3f
+Cwire_loop15 LOOP15 VSS 1.3f
 
 * TAP 16 LOADS
 XC16 CLK16 VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ same 10 fF sampler as CLK0 to CLK15

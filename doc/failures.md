@@ -80,6 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 - **A 5 us gated interval at a 20 ps step took about 30 minutes.** Every step of the quiet circuit still costs 9 ms. Fix: the loop bench runs three transients that hand their node voltages on with `wrnodev`. The gated one takes a 1 ns step, and a restart reproduced an unbroken run's edges within 1.6 ps. It now takes 5 ns, which gives the same gated current and droop at typical (2.00 uA, 0.17 mV).
 - **Power measure failed in the loop bench.** `par()` in a `.meas` makes a vector that `.save` leaves out. Fix: the supply power is computed and averaged in the control block.
 - **The swapped-pump fault reran the whole loop.** It was judged on `function_typ`, so the faults check spent a lock, gated and wake run (10 to 15 CPU minutes) on it. Fix: the `cp` bench prints the charge that one UP pulse and one DN pulse put on the control node, with their signs, and the fault is judged on that row (`pump_direction`) in under a minute a corner.
+- **A wake at fast took five times the CPU time of one at typical.** In a 40 ns copy of the arming sweep's wake, ngspice took 16 Newton iterations a time point at fast against 5.2 at typical, and only at fast: the same copy at slow_cold, at fast_hot and at ff and 27 C took 4.8 to 5.3, at tt, 1.98 V and -40 C 6.5. Taken apart in copies at fast (12 ns each): the line alone, fed by an ideal clock, took 11 iterations a point against 4.4 at typical, and 4.7 without the stages' dummy inverters, while the ring alone took 5.8. The dummy outputs and the spare loop outputs had no wire load in the schematic, only their own drain junctions, and at ff, -40 C with low capacitors they swung from step to step under trapezoidal integration. Fix: the schematic carries the drawn line's wiring on both, 1 fF on each dummy output (0.94 fF drawn) and 1.3 fF on each spare loop output (1.28 fF drawn, the extracted netlist of `signoff run signoff/dline.toml`). The 12 ns copy then took 6013 iterations at fast against 13836, and 2747 at typical against 2803; a whole wake from 1.7 periods took 123165 iterations at fast and 59001 at typical. Tried and not kept, on the 40 ns or 12 ns copy at fast: Gear integration (half the time before the fix, 19% more at typical, and no gain after it), trapezoidal damping (`xmu` 0.4 and 0.2), `bypass=1`, and a looser `abstol`, `vntol`, `gmin` or `rshunt`, none of which cut the iterations; the 0.42/20 um pfets of the pump's trickle bias need three times the iterations of any other device alone at ff and -40 C, but 0.42/15 um pfets in their place changed nothing in the core. A 30 or 40 ps step at typical took about as many iterations as 20 ps, and read the lock 1.3 and 3.8 ns later.
 - **CI at 65% of the earlier tree's CPU time, against 60%.** After the cuts above, the clean-clone run of deb5790 took 123.1 CPU minutes against 189.3 for 987ca01. Four fifths of each loop run is the lock transient, whose steps are set by the truncation error (`trtol=1`), not by TMAX. Tried on copies of the lock and wake decks at slow_cold and fast: `trtol=2` took 28% fewer steps at slow_cold but read a ripple of 23 ps and a half-period error of 11.0 ps there, against 3.9 and 4.6 ps; `trtol=3` took 41% fewer steps, and its figures were not taken; Gear integration had not finished the lock transient at slow_cold after 14 minutes, longer than the trapezoidal run, and was stopped. Mismatch samples ending at 80 or 90 ns instead of 100 ns moved spacing 2 above 3% (3.04% and 3.02%). Second attempt, after the pump redesign, which raised the cost of each simulated nanosecond (the clean-clone run of 9de0c0e took 150.5 CPU minutes and 26.2 minutes of wall time): with the pump's bias buses starting at their running values the samples settle by 60 ns, so each ends at 80 ns, which moved no spacing sigma by more than 0.13% of T/16; the clean-clone run of a6b8f42 took 144.0 CPU minutes and 25.2 minutes, and that of 4db39eb, with the same benches, 126.9 CPU minutes and 21.7 minutes: 67 to 76% of 987ca01's CPU time. Third attempt, on copies of the loop and mismatch run folders of 4a6d9b1 run by hand, one variable at a time, one thread each, at typical and slow_cold:
   - Where the time goes: the lock run took 662 s at typical and 562 s at slow_cold, the wake run 154 s and 111 s, the gated run 13 s and 12 s, and a mismatch sample 98 s. Loading the BSIM4 devices is 77% of the lock run. Each time point takes about 4.2 Newton iterations and 27% of the time points are rejected. The mismatch steps all sit at the 20 ps TMAX, at 5.3 iterations each.
   - The CPU time of runs with the same iterations moved by up to 20%, because the cores were shared with other runs. Iteration counts are the firmer measure below.
