@@ -166,7 +166,7 @@ the line held at 1.4 to 2.0 periods in steps of 0.05, and judges the lock that f
 delay, the phases and the lock time from EN rising (`arming_sweep`). Each corner's control voltage
 for a starting delay is a quadratic in its logarithm, fitted by `make arming-table` to the line
 delay that the whole core reads with VCTRL held in steps by an ideal source (`line_hold`); it
-misses that table by at most 0.0074 periods. Every wake of the sweep trips the recovery and
+misses that table by at most 0.0075 periods. Every wake of the sweep trips the recovery and
 relocks from a cold start, in the same time from every starting delay at a corner: 127.8 ns at
 typical (sign-off run), 169.2 ns at slow, 163.0 ns at slow_cold (a sign-off run of the
 configuration at all corners on this tree) and 156.4 ns at fast_hot (the clean-clone CI run of
