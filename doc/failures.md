@@ -41,7 +41,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 - **A warm wake from a line of 1.6 to 1.85 periods locked at two periods.** With the cold flag clear and VCTRL held where the line was 1.6 to 1.85 periods long, the loop settled at 2.005 periods with one phase in its slot at typical; wakes from 1.4 to 1.55 periods locked in 58.6 ns and those from 1.9 to 2.0 relocked through the recovery in 127.8 ns (`arming_sweep`, schematic). ARM rises on MID about 0.22 ns after it, and for such a line MID comes 0.79 to 0.91 periods after the counted REF edge. In a copy of `make arming` at 1.73 periods the next REF edge reached the phase detector 88 ps after ARM, while its reset let go 243 ps after ARM, so the detector lost that edge, paired FB of the counted edge with the REF edge after next, saw FB early and lengthened the line. The recovery tripped only on a REF edge that came before ARM, whose trip input fell 64 ps after ARM. `make arming` had woken only from 0.6, 0.9, 1.1 and 1.4 periods. Attempts, each on the trip's view of ARM, in that copy at typical:
   - armd, ARM through the two long-channel inverters that time CPEN, then two 0.42/0.45 um inverters: the trip waited 0.75 ns after ARM, which by that run's timing would also trip a wake from about 1.2 periods. Not kept.
   - armd, then two 0.42/0.3 um inverters (kept): the trip waits 0.61 ns after ARM against the detector's release at 0.24 ns at typical, 0.96 against 0.38 ns at slow_cold and 0.42 against 0.17 ns at fast. A wake from 1.29 periods at typical still arms, 34 ps clear of the trip; one from 1.31 periods at slow_cold trips; from 1.14 periods the trip stays 148 to 180 ps clear at typical, slow and slow_cold (copies of `make arming` at each corner).
-  Fix: the recovery trips on a REF edge that comes before ARM has held for that delay. Every wake from 1.4 to 2.0 periods now relocks through the recovery with all sixteen phases in their slots, in 127.8 ns at typical, 169.2 ns at slow and 163.0 ns at slow_cold (`signoff run` of signoff/arming.toml at all corners, schematic) and 156.4 ns at fast_hot (clean-clone CI run of 22b0999). The sweep is not run at fast, where a wake costs about 32 CPU minutes, and CI judges it at typical only (listed).
+  Fix: the recovery trips on a REF edge that comes before ARM has held for that delay. Every wake from 1.4 to 2.0 periods now relocks through the recovery with all sixteen phases in their slots, in 127.8 ns at typical, 169.2 ns at slow and 163.0 ns at slow_cold (`signoff run` of signoff/arming.toml at all corners, schematic) and 156.4 ns at fast_hot (clean-clone CI run of 22b0999). At fast the sweep then cost about 32 CPU minutes a wake; once the line's dummy and spare loop outputs carried their wire loads (Benches), every wake there relocked in 89.6 to 91.1 ns at 1.0041 to 1.0045 periods with sixteen phases, and at fast_hot in 156.4 ns (`signoff sim` of the sweep at each corner on f66bf01). CI judges the sweep at typical only (listed).
 - **CI ran out of memory with the arming sweep.** The clean-clone run of 22b0999 ended in 58.7 minutes with every loop run, 16 of the 52 arming wakes and three power-up runs killed by the kernel for memory: each whole-core ngspice run holds about 1 GB, and the five configurations, each starting as many runs as there are cores, went past the machine's 24 GB. Fix: the Makefile caps each configuration's runs (18 in all), and CI judges the arming rows at typical only (listed).
 
 - **Spacing 15 at 7.88% sigma under mismatch, from the comparison path.** The gate-offset run of the phase detector and pump (`make comparison`) put 11.1 ps of offset sigma (8.87% of T/16) on the loop's own devices, and 62% of that variance on the two 0.5/0.15 um nfets of the phase detector's REF and FB input gates, whose sigma VT is 44 mV. First attempt: input gates of 2/0.3 um (nfet) and 4/0.3 um (pfet), with the lock control's gate copies kept small, and the spare loop outputs of the line left unloaded to pay for the heavier REF and FB (the 28 dummy gates drew 0.18 mW). The loop's share fell to 6.8 ps (5.46%), the REF and FB tap drivers' share rose from 4.7 to 5.3 ps because their loop outputs now drive the larger gates, and the mismatch run reads 5.07% for spacing 15 (`mismatch`, 20 samples); running power fell from 3.797 to 3.628 mW and the gated current at fast_hot from 39.5 to 33.4 uA. Second attempt: the output buffers at L 0.3 with the W/L of the L 0.15 devices, weak crossing keepers at 0.42/0.6 um and the flop's Q pull-up at 4/0.3 um. The reset pulse grew from 186 to 222 ps at typical and the static offset moved, since the pump's release edge is trimmed for the old pulses: the line locked at 1.0041 periods and the typical spacing error rose from 3.2% to 7.0% (`loop`), so it was put back. A comparison run linearised at zero skew, 10 ps from that tree's zero-charge skew, gave a lopsided table, so each device's charge is now taken at the zero-charge skew. Open: the output buffers, the flops, the hold buffer's input pair and the pump's drivers each still carry 0.5 to 2.3 ps, against 1.9 ps for the whole loop.
