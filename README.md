@@ -108,53 +108,53 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | ring_freq_typ | 475 to 525 MHz | 506.6 MHz | typical | met |
-| ring_freq | 300 to 800 MHz | 354.5 to 692.6 MHz | slow_cold | met |
+| ring_freq | 300 to 800 MHz | 354.5 to 690.4 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
-| spacing | 12% of T/16 | 6.39% | fast | met |
-| half_period | 10 ps | 5.75 ps | slow_cold | met |
-| lock_time | 200 ns | 83.4 ns (39.0 at fast) | slow | met |
-| no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
-| loop_ripple | 5 ps | 3.68 ps | slow_cold | met |
-| power_typ | 4 mW | 3.778 mW | typical | met |
+| spacing | 12% of T/16 | 6.45% | fast | met |
+| half_period | 10 ps | 4.28 ps | slow_cold | met |
+| lock_time | 200 ns | 86.1 ns (39.0 at fast) | slow | met |
+| no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
+| loop_ripple | 5 ps | 2.18 ps | slow_cold | met |
+| power_typ | 4 mW | 3.839 mW | typical | met |
 | cp_amp_phase_margin | 60 deg | 67.3 deg | fast | met |
-| wake | 12% of T/16 | 6.93% (3.31% at typical) | fast | met |
+| wake | 12% of T/16 | 6.63% (4.07% at typical) | fast | met |
 | gated_current | 15 uA | 12.4 uA | fast_hot | met |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.29% to 2.81% | typical, 20 samples | met |
-| mismatch_spacing_15 | sigma 3% of T/16 | 4.97% | typical, 20 samples | unmet |
-| line_min (project row) | 0.8 periods | 0.636 | fast_hot | met |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.28% to 2.84% | typical, 20 samples | met |
+| mismatch_spacing_15 | sigma 3% of T/16 | 5.00% | typical, 20 samples | unmet |
+| line_min (project row) | 0.8 periods | 0.635 | fast_hot | met |
 | pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
-| gate_step (project row) | 0.5 mV | 0.26 mV | fast_hot | met |
-| wake_step (project row) | 0.5 mV | 0.41 mV | slow_cold | met |
-| hold_offset (project row) | 2 mV | 0.82 mV | slow_cold | met |
+| gate_step (project row) | 0.5 mV | 0.28 mV | slow_cold | met |
+| wake_step (project row) | 0.5 mV | 0.42 mV | fast_hot | met |
+| hold_offset (project row) | 2 mV | 0.81 mV | slow_cold | met |
 | relock_time (project row) | 200 ns | 182.6 ns (130.8 at typical) | slow_cold | met |
 | relock_function (project row) | 16 phases | 16 | typical, slow_cold | met |
-| spacing_stretch | 6% | 6.39% | fast | stretch, missed |
-| duty_stretch | 47% to 53% | 51.24% to 52.79% | slow | stretch, met |
+| spacing_stretch | 6% | 6.45% | fast | stretch, missed |
+| duty_stretch | 47% to 53% | 51.28% to 52.81% | slow | stretch, met |
 | model_ring_freq | 3% | 1.07% to 1.64% (model against transistors) | typical | met |
 | model_ring_freq_typ (project row) | 475 to 525 MHz | 514.9 MHz (model) | typical | met |
 | powerup_function, powerup_slow_function (project rows) | 16 phases | 16 | every corner, both ramps | met |
-| powerup_lock_time (project row) | 200 ns | 84.0 ns (39.6 at fast) | slow | met |
-| powerup_no_harmonic (project row) | 0.98 to 1.02 periods | 0.999 to 1.004 | fast | met |
-| powerup_spacing (project row) | 12% of T/16 | 6.42% | fast | met |
-| powerup_half_period (project row) | 10 ps | 5.50 ps | slow_cold | met |
-| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.04% | typical, 10 us ramp | met |
+| powerup_lock_time (project row) | 200 ns | 84.0 ns (38.2 at fast) | slow | met |
+| powerup_no_harmonic (project row) | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
+| powerup_spacing (project row) | 12% of T/16 | 6.26% | fast | met |
+| powerup_half_period (project row) | 10 ps | 4.98 ps | slow_cold | met |
+| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.57% | typical, 10 us ramp | met |
 | bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
-| arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0020 | typical, in CI | met; other corners listed |
+| arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0021 | typical, in CI | met; other corners listed |
 | arming_function (project row) | 16 phases | 16 | typical, in CI | met; other corners listed |
 | arming_lock_time (project row) | 200 ns | 127.8 ns | typical, in CI | met; other corners listed |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
 line is 0.47 to 0.74 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.004
-periods with all 16 phases in their slots; the spacing (5.34%), half-period (3.79 ps), wake
-(5.38%) and HOLD offset (0.87 mV) rows are met there, and the gating and wake steps (0.76 and
+periods with all 16 phases in their slots; the spacing (5.13%), half-period (3.88 ps), wake
+(5.20%) and HOLD offset (0.88 mV) rows are met there, and the gating and wake steps (0.74 and
 0.79 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
 resistor length slip) are caught, and so is the layout's (an upper VCTRL strap that misses S0's first
 starving gate), which fails the line's LVS in signoff/dline.toml.
 
 `signoff/powerup.toml` powers the core up from 0 V as a chip is. The supply ramps in 1 ns (five
 corners) or 10 us (typical), RST stays high for 50 ns after it, EN rises as the supply arrives, and
-no node starts from an initial condition. The core locks 39.6 to 84.0 ns after RST falls with all
+no node starts from an initial condition. The core locks 38.2 to 84.0 ns after RST falls with all
 sixteen phases in their slots, and its locked figures are close to those of the loop bench, which
 starts from an operating point at full supply. Its `cp_start` bench starts the pump's bias alone
 through both ramps at every corner. Before the bias had a start-up path, it stayed at zero
@@ -216,8 +216,8 @@ Every unmet row is in signoff/pending with its cause, as are the parts not built
 line's return into the core, the model's long records, the test logic with its flow, the
 datasheet and the logic's planted fault.
 
-The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.04%, half-period
-error 2.38 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.41 mV from VCTRL, and the control
+The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.50%, half-period
+error 2.68 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.40 mV from VCTRL, and the control
 voltage held within 0.16 mV over the 5 us gated interval. Each block's share of the power is under
 Review runs.
 
@@ -245,15 +245,15 @@ model's ring with the transistor ring of the `ring` deck at the same corner.
 | Corner | Model ring (MHz) | Transistor ring (MHz) | Error | Model lock from reset (ns) |
 |---|---|---|---|---|
 | typical | 514.9 | 506.6 | 1.64% | 37.5 |
-| slow | 374.6 | 370.7 | 1.07% | 71.4 |
+| slow | 374.6 | 370.7 | 1.07% | 68.7 |
 | slow_cold | 358.3 | 354.5 | 1.08% | 63.4 |
-| fast | 701.5 | 692.6 | 1.30% | 40.1 |
-| fast_hot | 647.8 | 638.1 | 1.52% | 34.5 |
+| fast | 701.5 | 690.4 | 1.62% | 40.1 |
+| fast_hot | 647.8 | 638.1 | 1.52% | 32.9 |
 
 The figures are from the `model` bench in the sign-off run of this tree (model, with parameters
 from the schematic). The model's ring runs about 1.5% fast at every corner, because each stage is
 measured once with an edge shaped by one driving stage. The model locks sooner than the
-transistors (56.2 ns at typical, 83.4 ns at slow), since its pump steps VCTRL by the whole charge
+transistors (56.2 ns at typical, 86.1 ns at slow), since its pump steps VCTRL by the whole charge
 of each comparison at once and its bias needs no settling; only its ring frequency is judged. The
 ring resistor slip of the planted faults moves the model's ring too and fails
 `model_ring_freq_typ`.
@@ -481,13 +481,15 @@ line devices, which the line's table counts.
 configuration in signoff/ side by side, and prints signoff/pending. Each whole-core ngspice run
 holds about 1 GB, so the Makefile caps each configuration's runs, 18 in all: the clean-clone run
 of 22b0999, whose five configurations each started as many runs as there are cores, went past the
-machine's 24 GB and the kernel killed its loop runs. On a clean clone of 8b211f3 with an empty
-HOME CI took 56.4 minutes of wall time and 363.3 CPU minutes on 8 cores, with bertap and crossings
+machine's 24 GB and the kernel killed its loop runs. On a clean clone of 235e26d with an empty
+HOME CI took 77.3 minutes of wall time and 513.7 CPU minutes on 8 cores, with bertap and crossings
 at SIGNOFF OPEN, dline, powerup and arming at SIGNOFF PASS and all four planted faults caught. The
-arming configuration's thirteen wakes at typical came on top of the 291.7 CPU minutes and 45.1
-minutes of the clean-clone run of 0914e0e. That is far above the 150 CPU minutes that a 2-core
-machine can finish within two hours, and is listed in
-signoff/pending. A `loop` run at typical took 23.0 CPU minutes alone, so most of the sum is the
+clean-clone run of 8b211f3 took 56.4 minutes and 363.3 CPU minutes with the same benches; on this
+host a 40 ns copy of a wake with the same Newton iterations took 94.6 and 116.4 s alone minutes
+apart after the run, so CPU minutes here move by a fifth or more from one run to the next. In
+8b211f3's run the arming configuration's thirteen wakes at typical came on top of the 291.7 CPU
+minutes and 45.1 minutes of the clean-clone run of 0914e0e. That is far above the 150 CPU minutes
+that a 2-core machine can finish within two hours, and is listed in signoff/pending. A `loop` run at typical took 23.0 CPU minutes alone, so most of the sum is the
 benches' own cost, and the rest is the cores' sharing. Run by run, as timed in the clone of
 d05f2ea (wall time of each single-threaded ngspice process with the cores shared), with the
 power-up runs from the clone of b12c5c0:

@@ -95,5 +95,5 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
 ## Measurement
 
 - **Harmonic lock read as one period.** The first loop measurement took the period from the chain of tap edges, which reads 2T under a two-period lock. Fix: the period is taken from clk0out's own edges, and a test holds a two-period line.
-- **CI at 248 CPU minutes (open).** The clean-clone run of 1f83982 took 248.5 CPU minutes and 43.2 minutes on 8 cores, against 126.9 for 4db39eb. Since then the relock rows added two 230 ns runs of the whole core (28 minutes in that clone), the supply switch and its clamps added devices to every whole-core run, and the six loop runs took about 150 minutes and the twenty mismatch samples 61 (wall time of each run with the cores shared). The `cp` deck also ran a 5 us transient of the pump's settling after enable that no row judges, ten times a CI run with the swapped-pump fault. Fix so far: that run stands in its own deck (`cp_settle`, `make pump-settle`), which takes `cp` from about 3.8 to 1.3 minutes with its figures unchanged. The loop and mismatch runs still hold CI above the 150 CPU minutes that a 2-core machine finishes in two hours. The power-up configuration then added six whole-core runs of 16 to 23 CPU minutes each, and the clean-clone run of 0914e0e took 291.7 CPU minutes and 45.1 minutes on 8 cores. The arming sweep then added whole-core wakes of about 5.5 CPU minutes each at typical, 32 at fast: judged at typical only, with each configuration's runs capped for memory, the clean-clone run of 8b211f3 took 363.3 CPU minutes and 56.4 minutes. Tried for the sweep, on a wake from 1.4 periods at typical: the loop bench's trtol=1 with a 50 ps step took 11.7 CPU minutes against 5.9 for the simulator's own truncation tolerance with a 20 ps step, which read the lock 0.95 ns later and the line 0.00012 periods shorter, so the sweep keeps the latter; reltol=3e-3 with a 50 ps step took 3.0 minutes but read the line 0.5% short; a digital lock monitor that ended the run after sixteen aligned REF edges stopped it at 175.6 of 230 ns and left ngspice printing a convergence error at the stop, so it was not kept.
+- **CI at 248 CPU minutes (open).** The clean-clone run of 1f83982 took 248.5 CPU minutes and 43.2 minutes on 8 cores, against 126.9 for 4db39eb. Since then the relock rows added two 230 ns runs of the whole core (28 minutes in that clone), the supply switch and its clamps added devices to every whole-core run, and the six loop runs took about 150 minutes and the twenty mismatch samples 61 (wall time of each run with the cores shared). The `cp` deck also ran a 5 us transient of the pump's settling after enable that no row judges, ten times a CI run with the swapped-pump fault. Fix so far: that run stands in its own deck (`cp_settle`, `make pump-settle`), which takes `cp` from about 3.8 to 1.3 minutes with its figures unchanged. The loop and mismatch runs still hold CI above the 150 CPU minutes that a 2-core machine finishes in two hours. The power-up configuration then added six whole-core runs of 16 to 23 CPU minutes each, and the clean-clone run of 0914e0e took 291.7 CPU minutes and 45.1 minutes on 8 cores. The arming sweep then added whole-core wakes of about 5.5 CPU minutes each at typical, 32 at fast: judged at typical only, with each configuration's runs capped for memory, the clean-clone run of 8b211f3 took 363.3 CPU minutes and 56.4 minutes, and that of 235e26d, with the line's new wire loads, 513.7 CPU minutes and 77.3 minutes, on a host where the same 40 ns copy of a wake took 94.6 and 116.4 s alone minutes apart. Tried for the sweep, on a wake from 1.4 periods at typical: the loop bench's trtol=1 with a 50 ps step took 11.7 CPU minutes against 5.9 for the simulator's own truncation tolerance with a 20 ps step, which read the lock 0.95 ns later and the line 0.00012 periods shorter, so the sweep keeps the latter; reltol=3e-3 with a 50 ps step took 3.0 minutes but read the line 0.5% short; a digital lock monitor that ended the run after sixteen aligned REF edges stopped it at 175.6 of 230 ns and left ngspice printing a convergence error at the stop, so it was not kept.
 - **Line delay measured from clk0out.** The line delay and the lock detection compared FB, a loop output, with clk0out, a main output. REF leads clk0out by 15 ps at typical and 28 ps at slow_cold, so both read about 1% of the period short, the whole lock tolerance, and a corner with a larger lead could read a settled loop as unlocked. Fix: both compare FB with REF, the loop output of the same tap driver as clk0out, and a test holds a REF lead of either sign that leaves the line delay unchanged.
