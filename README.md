@@ -168,14 +168,13 @@ for a starting delay is a quadratic in its logarithm, fitted by `make arming-tab
 delay that the whole core reads with VCTRL held in steps by an ideal source (`line_hold`); it
 misses that table by at most 0.0075 periods. Every wake of the sweep trips the recovery and
 relocks from a cold start, in about the same time from every starting delay at a corner: 127.8 ns
-at typical (sign-off run), 89.6 to 91.1 ns at fast and 156.4 ns at fast_hot (`signoff sim` of the
-sweep at those corners on f66bf01), and 169.2 ns at slow and 163.0 ns at slow_cold (a sign-off run
-of the configuration at all corners on 7a48d9e, before the line's dummy and spare loop outputs
-carried their wire loads), with all sixteen phases in their slots (schematic). CI judges the rows
-at typical only, for its time: a wake takes about 16 CPU minutes at fast and 6 at the other
-corners, so the other four corners would add about 430 CPU minutes (listed). Before the trip
-waited for the detector's release, wakes from 1.6 to 1.85 periods locked at 2.005 periods at
-typical with one phase in its slot (Design failures, Phase detector and lock control).
+at typical (sign-off run), 169.2 ns at slow, 168.6 ns at slow_cold, 89.6 to 91.1 ns at fast and
+156.4 ns at fast_hot (`signoff sim` of the sweep at each of those corners on f66bf01), with all
+sixteen phases in their slots (schematic). CI judges the rows at typical only, for its time: a
+wake takes about 16 CPU minutes at fast and 6 at the other corners, so the other four corners
+would add about 430 CPU minutes (listed). Before the trip waited for the detector's release, wakes
+from 1.6 to 1.85 periods locked at 2.005 periods at typical with one phase in its slot (Design
+failures, Phase detector and lock control).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
