@@ -488,7 +488,8 @@ host a 40 ns copy of a wake with the same Newton iterations took 94.6 and 116.4 
 apart after the run, so CPU minutes here move by a fifth or more from one run to the next. In
 8b211f3's run the arming configuration's thirteen wakes at typical came on top of the 291.7 CPU
 minutes and 45.1 minutes of the clean-clone run of 0914e0e. That is far above the 150 CPU minutes
-that a 2-core machine can finish within two hours, and is listed in signoff/pending. A `loop` run at typical took 23.0 CPU minutes alone, so most of the sum is the
+that a 2-core machine can finish within two hours, and is listed in signoff/pending. A `loop` run
+at typical took 23.0 CPU minutes alone, so most of the sum is the
 benches' own cost, and the rest is the cores' sharing. Run by run, as timed in the clone of
 d05f2ea (wall time of each single-threaded ngspice process with the cores shared), with the
 power-up runs from the clone of b12c5c0:
