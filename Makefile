@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow slow_cold fast fast_hot
 PYTHON := python3
 
-.PHONY: test unit layout layout-png model model-records signoff typical stage-table crossings arming arming-table wake-from-zero gated-current hold-leak pump-mismatch pump-settle power mismatch-table comparison timed
+.PHONY: test unit layout layout-png model model-records signoff typical stage-table crossings arming arming-table gating-corners wake-from-zero gated-current hold-leak pump-mismatch pump-settle power mismatch-table comparison timed
 
 # Unit tests of the measurement scripts, then every configuration whole. The configurations run
 # side by side, each into its own log, which is printed once all have ended.
@@ -48,11 +48,12 @@ layout-png: layout
 
 # Each ngspice run of the whole core holds about 1 GB, and side by side the configurations started
 # as many runs as there are cores each, which ran the 24 GB machine out of memory. Each now takes
-# at most the runs given here: 18 whole-core runs in all.
+# at most the runs given here: 19 whole-core runs in all.
 JOBS_bertap := 6
 JOBS_powerup := 6
 JOBS_crossings := 3
 JOBS_arming := 3
+JOBS_gating := 1
 JOBS_dline := 2
 
 signoff:
@@ -60,7 +61,7 @@ signoff:
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in bertap) jobs=$(JOBS_bertap);; powerup) jobs=$(JOBS_powerup);; crossings) jobs=$(JOBS_crossings);; \
-	    arming) jobs=$(JOBS_arming);; dline) jobs=$(JOBS_dline);; *) jobs=2;; esac; \
+	    arming) jobs=$(JOBS_arming);; gating) jobs=$(JOBS_gating);; dline) jobs=$(JOBS_dline);; *) jobs=2;; esac; \
 	  ( $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
@@ -94,6 +95,12 @@ arming-table:
 	rm -rf build/arming_table
 	$(SIGNOFF) sim signoff/arming.toml line_hold --corner typical,slow,slow_cold,fast,fast_hot -j 5 --out build/arming_table
 	$(PYTHON) scripts/bertap_arming.py signoff/arming.toml build/arming_table/spec/line_hold
+
+# The gating sweep at the corners that CI leaves out, each half a lock and eight gatings in turn.
+# signoff sim also holds the slow_cold rows to these corners, so its status is not used.
+gating-corners:
+	-$(SIGNOFF) sim signoff/gating.toml gating_sweep --corner typical,slow,fast,fast_hot -j 8 --out build/gating
+	@grep -H -e "^wake_spacing_err_pct" -e "^gate_step_mv" build/gating/spec/gating_sweep/*/command.log
 
 # Wake armed from line delays of 0.6, 0.9, 1.1 and 1.4 periods at typical.
 ARMING_VCTRL := 1.15 0.905 0.87 0.825

@@ -22,9 +22,9 @@ def top_cell():
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
-def deck(phase, header, netlist):
-    """The plain deck of one phase, with signoff's models and blocks in place of the circuit files."""
-    lines = (ROOT / f"benches/loop_{phase}.sp").read_text().split("\n")
+def deck(name, header, netlist):
+    """The plain deck benches/NAME.sp, with signoff's models and blocks in place of the circuit files."""
+    lines = (ROOT / f"benches/{name}.sp").read_text().split("\n")
     body = [line for line in lines[1:] if not line.lower().startswith(".include ../circuits/")]
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', top_cell(), *body])
 
@@ -40,7 +40,7 @@ def stage_includes(folder, leak):
 
 
 def simulate(phase, folder, header, netlist):
-    log = ngspice(folder, phase, deck(phase, header, netlist))
+    log = ngspice(folder, phase, deck(f"loop_{phase}", header, netlist))
     values = {}
     for name in WANTED[phase]:
         found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)

@@ -330,6 +330,43 @@ def powerup_figures(waves, vdd):
     return lock_after(waves, vdd, falls[-1])
 
 
+def gate_phase(waves, vdd):
+    """REF's lead on EN's fall, and the signed gating step, in one run of the gating sweep."""
+    time = vector(waves, "time")
+    falls = crossings(time, vector(waves, "en"), vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("EN never falls")
+    stopped = falls[0]
+    reference = crossings(time, vector(waves, "ref"), vdd / 2)
+    after = reference[reference > stopped]
+    if len(after) == 0:
+        raise MeasureError("no REF edge after EN falls")
+    control = vector(waves, "vctrl")
+    if time[-1] < stopped + GATE_STEP_AT + STEP_SPAN / 2:
+        raise MeasureError("the gating run ends too soon after EN falls for the gating step")
+    locked = mean_over(time, control, stopped - STEP_SPAN, stopped)
+    return float(after[0] - stopped), reading_at(time, control, stopped + GATE_STEP_AT) - locked
+
+
+def gating_figures(phases, vdd):
+    """Each phase is (wanted lead in ps, gating run, wake run). Per phase the lead that the run
+    made, the signed gating step and the wake's worst spacing error, then the worst of each."""
+    if not phases:
+        raise MeasureError("the gating sweep has no phases")
+    figures, steps, wakes = {}, [], []
+    for wanted, gate, wake in phases:
+        lead, step = gate_phase(gate, vdd)
+        woken = wake_figures(wake, vdd)["wake_spacing_err_pct"]
+        figures[f"lead_{wanted}_ps"] = 1e12 * lead
+        figures[f"gate_step_{wanted}_mv"] = 1e3 * step
+        figures[f"wake_{wanted}_pct"] = woken
+        steps.append(abs(step))
+        wakes.append(woken)
+    # A wake without a reading (a lost tap, too few periods) is the worst of all.
+    worst_wake = math.nan if np.isnan(wakes).any() else float(np.max(wakes))
+    return figures | {"gate_step_mv": 1e3 * float(np.max(steps)), "wake_spacing_err_pct": worst_wake}
+
+
 def print_figures(figures):
     """Prints each figure as NAME = VALUE, the form signoff reads, and returns the exit status 0."""
     for name, value in figures.items():

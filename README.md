@@ -142,6 +142,8 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0021 | typical, in CI | met; other corners listed |
 | arming_function (project row) | 16 phases | 16 | typical, in CI | met; other corners listed |
 | arming_lock_time (project row) | 200 ns | 127.8 ns | typical, in CI | met; other corners listed |
+| gating_wake (project row) | 12% of T/16 | 16.24% | slow_cold, EN 0.40 ns before REF | unmet |
+| gating_step (project row) | 0.5 mV | 1.03 mV | slow_cold, EN 0.40 ns before REF | unmet |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
@@ -175,6 +177,18 @@ wake takes about 16 CPU minutes at fast and 6 at the other corners, so the other
 would add about 430 CPU minutes (listed). Before the trip waited for the detector's release, wakes
 from 1.6 to 1.85 periods locked at 2.005 periods at typical with one phase in its slot (Design
 failures, Phase detector and lock control).
+
+`signoff/gating.toml` gates the locked core with EN falling 0.30 to 0.60 ns before a REF edge, in
+20 ps steps, and judges each of the sixteen gatings on the wake after 5 us (`gating_wake`, the
+wake row's 12% of T/16 from 20 ns) and on the step that gating leaves on VCTRL (`gating_step`,
+the gating step's 0.5 mV). Each half of the sweep locks once from a cold start, aims every EN fall
+at a REF edge extrapolated from the locked run, and fails where a run misses its lead by more than
+15 ps. CI judges slow_cold, where ARM falls 0.62 ns after EN, and `make gating-corners` runs the
+other corners. At slow_cold the gatings with EN 0.38 to 0.44 ns before REF fail: a REF edge that
+reaches the phase detector just before ARM starts a comparison that ARM's reset cuts short, the
+pump loses unequal shares of it, and VCTRL steps by -0.18 to -1.03 mV where it steps by 0.22 to
+0.32 mV at every other lead. The wake then reads 8.43% to 16.24% against 5.21% to 5.62%
+(`signoff sim` of the sweep at slow_cold, schematic, listed).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
@@ -478,7 +492,7 @@ line devices, which the line's table counts.
 
 `.ci/run` runs the unit tests, draws the delay line, then runs `signoff run` on each
 configuration in signoff/ side by side, and prints signoff/pending. Each whole-core ngspice run
-holds about 1 GB, so the Makefile caps each configuration's runs, 18 in all: the clean-clone run
+holds about 1 GB, so the Makefile caps each configuration's runs, 19 in all: the clean-clone run
 of 22b0999, whose five configurations each started as many runs as there are cores, went past the
 machine's 24 GB and the kernel killed its loop runs. On a clean clone of 235e26d with an empty
 HOME CI took 77.3 minutes of wall time and 513.7 CPU minutes on 8 cores, with bertap and crossings
