@@ -48,12 +48,13 @@ layout-png: layout
 
 # Each ngspice run of the whole core holds about 1 GB, and side by side the configurations started
 # as many runs as there are cores each, which ran the 24 GB machine out of memory. Each now takes
-# at most the runs given here: 19 whole-core runs in all.
+# at most the runs given here: 19 whole-core runs in all. The crossings' one long run is its loop,
+# so two runs serve it, and the gating sweep's two halves run side by side.
 JOBS_bertap := 6
 JOBS_powerup := 6
-JOBS_crossings := 3
+JOBS_crossings := 2
 JOBS_arming := 3
-JOBS_gating := 1
+JOBS_gating := 2
 JOBS_dline := 2
 
 signoff:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The gating sweep: one locked run, then for each phase of EN against REF a gating, 5 us gated and a wake."""
+"""One half of the gating sweep: a locked run, then for each phase of EN against REF a gating, 5 us gated and a wake."""
 
 import os
 import re

@@ -496,8 +496,10 @@ holds about 1 GB, so the Makefile caps each configuration's runs, 19 in all: the
 of 22b0999, whose five configurations each started as many runs as there are cores, went past the
 machine's 24 GB and the kernel killed its loop runs. On a clean clone of 235e26d with an empty
 HOME CI took 77.3 minutes of wall time and 513.7 CPU minutes on 8 cores, with bertap and crossings
-at SIGNOFF OPEN, dline, powerup and arming at SIGNOFF PASS and all four planted faults caught. The
-clean-clone run of 8b211f3 took 56.4 minutes and 363.3 CPU minutes with the same benches; on this
+at SIGNOFF OPEN, dline, powerup and arming at SIGNOFF PASS and all four planted faults caught.
+The clean-clone run of b9afd8b, which adds the gating configuration (its two halves side by side)
+to a lock control that takes ARM low on MID, took 71.7 minutes and 492.8 CPU minutes. The
+clean-clone run of 8b211f3 took 56.4 minutes and 363.3 CPU minutes with the benches of 235e26d; on this
 host a 40 ns copy of a wake with the same Newton iterations took 94.6 and 116.4 s alone minutes
 apart after the run, so CPU minutes here move by a fifth or more from one run to the next. In
 8b211f3's run the arming configuration's thirteen wakes at typical came on top of the 291.7 CPU
