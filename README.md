@@ -83,8 +83,9 @@ RST must be held high for at least 50 ns after power-up. It pulls the control no
 shortest line delay, and lets the pump's bias and hold buffer settle (BIAS is CPEN or RST); the
 loop then locks within the lock-time row below. EN high runs the ring, EN low stops it and holds
 the loop: ARM falls first and holds the phase detector in reset, CPEN falls two long-channel gate
-delays later, so a comparison in flight ends on a running pump whatever the phase of EN, the
-pump's steering switches go back to HOLD two gates after CPEN falls, its bias is cut four gates
+delays later, so a comparison in flight ends on a running pump, though one that a REF edge starts
+just before ARM falls is cut short by ARM (listed, `gating_wake`), the pump's steering switches go
+back to HOLD two gates after CPEN falls, its bias is cut four gates
 later with every mirror gate bus holding its value, and at wake the switches wait on HOLD until
 the bias has settled.
 
