@@ -7,6 +7,7 @@ bertap gated current, each block's supply current 5 us after the locked core is 
 .include ../circuits/bertap_cp.spice
 .include ../circuits/bertap_ctrl.spice
 .include ../circuits/bertap_sw.spice
+.include ../circuits/bertap_gate.spice
 .include split_core.inc
 .include gated_lock.ic
 venable enable_source 0 0

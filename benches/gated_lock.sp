@@ -7,6 +7,7 @@ bertap gated current, cold start and locked run of the core with one supply for 
 .include ../circuits/bertap_cp.spice
 .include ../circuits/bertap_ctrl.spice
 .include ../circuits/bertap_sw.spice
+.include ../circuits/bertap_gate.spice
 .include split_core.inc
 
 * TIMELINE

@@ -1,5 +1,6 @@
 bertap_lockctl count, arm, boost, gating and lost-lock recovery
 .include ../circuits/bertap_lockctl.spice
+.include ../circuits/bertap_gate.spice
 
 * BENCH DRIVER, two inverters
 .subckt lockctl_bench_drv IN OUT VDD VSS
@@ -35,6 +36,10 @@ Ven ensrc 0 pwl(0 0 8.4n 0 8.5n {vdd} 48.3n {vdd} 48.4n 0 52.4n 0 52.5n {vdd} 58
 + 62.4n 0 62.5n {vdd} 144.3n {vdd} 144.4n 0 148.4n 0 148.5n {vdd})
 Rrst rstsrc rst 1k
 Ren ensrc en 1k
+* GT, as the supply switch drives it: high once EN has been low for 3.5 ns, low at EN's rise
+Vgt gtsrc 0 pwl(0 {vdd} 8.4n {vdd} 8.5n 0 51.9n 0 52n {vdd} 52.4n {vdd} 52.5n 0 61.9n 0 62n {vdd}
++ 62.4n {vdd} 62.5n 0 147.9n 0 148n {vdd} 148.4n {vdd} 148.5n 0)
+Rgt gtsrc gt 1k
 
 * CLOCKS, the ring leads REF by a stage, MID lags REF by D/2 = 0.9 ns and is held low from 58 ns
 * to 100 ns, and REF stops at 144 ns
@@ -78,7 +83,9 @@ Xdup upsrc up vdd 0 lockctl_bench_drv
 Xddn dnsrc dn vdd 0 lockctl_bench_drv
 
 * DUT AND LOADS
-Xdut en rst ring ref mid up dn arm cpen bias boost rstc vdd 0 bertap_lockctl
+Xdut en rst ring ref mid up dn arm cpen bias boost rstc rsti recov doneclrb armclrb vdd 0 bertap_lockctl
+Xgate en gt rsti recov enr doneclrb armclrb vdd 0 bertap_gate
+Cenr enr 0 15f $ the ring's gating NAND
 Xarmload arm vdd 0 lockctl_bench_armload
 Ccpen cpen 0 10f
 Cbias bias 0 10f
@@ -89,7 +96,7 @@ Crstc rstc 0 10f
 
 .control
 set num_threads=1
-save vdd en ref mid arm cpen boost rstc
+save vdd en enr ref mid arm cpen boost rstc xdut.done
 run
 
 meas tran vsup avg v(vdd) from=1n to=140n
@@ -143,7 +150,16 @@ meas tran tarmf1 when v(arm)=$&vh fall=1
 meas tran tcpenf1 when v(cpen)=$&vh fall=1
 let arm_fall_ns = (tarmf1 - tenf1)*1e9
 let cpen_fall_ns = (tcpenf1 - tenf1)*1e9
+meas tran tmidf1 when v(mid)=$&vh rise=1 td=$&tenf1
+let arm_fall_after_mid_ns = (tarmf1 - tmidf1)*1e9
 echo "arm_fall_ns = $&arm_fall_ns"
+echo "arm_fall_after_mid_ns = $&arm_fall_after_mid_ns"
+meas tran tdonef1 when v(xdut.done)=$&vh fall=1 td=$&tenf1
+meas tran tenrf1 when v(enr)=$&vh fall=1
+let done_fall_ns = (tdonef1 - tenf1)*1e9
+let enr_fall_ns = (tenrf1 - tenf1)*1e9
+echo "done_fall_ns = $&done_fall_ns"
+echo "enr_fall_ns = $&enr_fall_ns"
 echo "cpen_fall_ns = $&cpen_fall_ns"
 
 * WAKE

@@ -7,6 +7,7 @@ bertap power: the core wired as in bertap.spice with one supply for each block, 
 .include ../circuits/bertap_cp.spice
 .include ../circuits/bertap_ctrl.spice
 .include ../circuits/bertap_sw.spice
+.include ../circuits/bertap_gate.spice
 
 .param enable_on=2n reset_off=52n stop=450n
 

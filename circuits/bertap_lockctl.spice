@@ -1,4 +1,7 @@
-.subckt bertap_lockctl EN RST RING REF MID UP DN ARM CPEN BIAS BOOST RSTC VDD VSS
+.subckt bertap_lockctl EN RST RING REF MID UP DN ARM CPEN BIAS BOOST RSTC RSTI RECOV DONECLRB ARMCLRB VDD VSS
+
+* The gating sequence's block (bertap_gate) takes RSTI and RECOV and returns the clears of the
+* done and ARM flops.
 
 * INPUT GATES
 Xinen EN enb VDD VSS bertap_lockctl_fastinv
@@ -24,15 +27,16 @@ Xcount1 VDD refi clrb s1 s1b VDD VSS bertap_lockctl_dff
 Xcount2 s1 refi clrb s2 s2b VDD VSS bertap_lockctl_dff
 Xcount3 s2 refi clrb s3 s3b VDD VSS bertap_lockctl_dff
 Xdoned s3b cold doned VDD VSS bertap_lockctl_nand2
-Xdone doned refi clrb done doneb VDD VSS bertap_lockctl_fastdff
+Xdone doned refi DONECLRB done doneb VDD VSS bertap_lockctl_fastdff
 
-* ARM on the MID edge
-Xarm done midb clrb ARM armb VDD VSS bertap_lockctl_armff
+* ARM on the MID edge, rising once done is set and falling once done has cleared, so it never
+* cuts a comparison short; GT, RST or a recovery clear it at once
+Xarm done midb ARMCLRB ARM armb VDD VSS bertap_lockctl_armff
 
 * CHARGE PUMP ENABLE
 * CPEN rises with the clear's release, but at a clear it falls only after ARM has held the phase
-* detector in reset for two long-channel gate delays, so a comparison in flight when EN falls
-* ends on a running pump, whatever the phase of EN against REF.
+* detector in reset for two long-channel gate delays, so the last comparison ends on a running
+* pump, whatever the phase of EN against REF.
 XMad1p armd1 ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, longer than the phase detector's reset path
 XMad1n armd1 ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, longer than the phase detector's reset path
 XMad2p armd armd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, longer than the phase detector's reset path

@@ -9,14 +9,14 @@
 
 * GATE DRIVER
 * GT falls within a few gates of EN rising, so the rail is back before the ring's first edge
-* reaches the line. It rises only once EN has been low for 3.4 ns (fast_hot) to 7.6 ns
+* reaches the line. It rises only once EN has been low for 4.1 ns (fast_hot) to 8.6 ns
 * (slow_cold), after the ring's last edges have left the line, so the line never runs its last
 * edges on a falling rail and the clamps never fight a tap driver. EN sees one small gate.
 XMi1p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the only load on EN, long for leakage
 XMi1n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the only load on EN
 XMi2p en2 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NOR and the delay, long for leakage
 XMi2n en2 enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the NOR and the delay
-XRh en2 rc VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ hold-off delay with XCh
+XRh en2 rc VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ hold-off delay with XCh, past the ring's last edges after the EN delay into the ring
 XCh rc VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ hold-off delay with XRh, about 75 fF
 XMi3p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses the slow RC node, small
 XMi3n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses the slow RC node, small

@@ -238,3 +238,8 @@ those runs are in the README and in the make targets' output folders under ``bui
      - moderate
      - Listed with the drawn line's return into the core.
      - ``layout`` entry in signoff/pending.
+   * - L12
+     - ARM fell on EN and cut short a comparison started just before; the wake read 16.24%.
+     - serious
+     - ARM falls on MID after done clears; EN reaches the ring later.
+     - ``gating_wake``, ``gating_step``.

@@ -291,7 +291,9 @@ module bertap_model #(
   int ref_count = 0;
   real gated_at = 0.0;
 
-  // ARM falls first and resets the detector, so a pulse in flight ends on a running pump.
+  // The model disarms when EN falls and keeps the charge of a pulse in flight. The transistors
+  // clear the count there and take ARM low on the next MID edge, half a period clear of any
+  // comparison; the model leaves out that wait and the ring's last periods after EN.
   task automatic disarm();
     if (up) add_charge(i_up * (now() - lead_from));
     if (dn) add_charge(-(i_dn + (cold ? i_boost : 0.0)) * (now() - lead_from));

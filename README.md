@@ -13,7 +13,7 @@ kit's device generators and signed off alone; the core's rows still judge the sc
 (Drawn delay line, below).
 
 ```
- EN ──> [ring: NAND + 14 INV, poly RC] ──> [isobuf] ──> S0 ─ S1 ─ ... ─ S15 ─ S16 ─ S17
+ EN ─> [gate] ─> [ring: NAND+14 INV, RC] ─> [isobuf] ─> S0 ─ S1 ─ ... ─ S15 ─ S16 ─ S17
                                                         │    │          │     │
                                                        TD0  TD1  ...  TD15  TD16
                                             main ──>  CLK0 CLK1      CLK15  (10 fF)
@@ -57,12 +57,13 @@ VCTRL is, and it is held clear once ARM rises.
 
 While EN is low the ring's NAND holds the ring high, and the isolation buffer, three inverters,
 holds the line's input low, so every stage and tap driver settles with its outputs low. Once EN has
-been low for 3.4 ns (fast_hot) to 7.6 ns (slow_cold), after the ring's last edges have left the
+been low for 4.1 ns (fast_hot) to 8.6 ns (slow_cold), after the ring's last edges have left the
 line, the supply switch turns its header off and clamps every clock, test and loop output low
 with an nfet, so no output is left to leakage while the line's rail (VDDL) droops toward VSS. The
 first edge after EN rises is a rising one: the header turns on 0.26 to 0.42 ns after EN rises,
 before the ring's first edge reaches the line. (Both delays are from the switch alone on a 2 kOhm
-load at fast_hot and slow_cold, a deck not kept in the project.)
+load at fast_hot and slow_cold, a deck not kept in the project. At fast_hot the line's last edge,
+FB falling, leaves it 3.62 ns after EN in the loop bench's locked run.)
 
 ## Blocks
 
@@ -72,7 +73,8 @@ load at fast_hot and slow_cold, a deck not kept in the project.)
 | Isolation buffer | circuits/bertap_isobuf.spice | IN OUT VDD VSS |
 | Delay line and tap drivers | circuits/bertap_dline.spice, drawn by layout/bertap_dline.tcl | IN VCTRL CLK0..CLK15 TST0..TST15 REF MID FB VDD VSS |
 | Phase detector | circuits/bertap_pfd.spice | REF FB ARM UP UPB DN DNB VDD VSS |
-| Lock control | circuits/bertap_lockctl.spice | EN RST RING REF MID UP DN ARM CPEN BIAS BOOST RSTC VDD VSS |
+| Lock control | circuits/bertap_lockctl.spice | EN RST RING REF MID UP DN ARM CPEN BIAS BOOST RSTC RSTI RECOV DONECLRB ARMCLRB VDD VSS |
+| Gating sequence | circuits/bertap_gate.spice | EN GT RSTI RECOV ENR DONECLRB ARMCLRB VDD VSS |
 | Charge pump and hold buffer | circuits/bertap_cp.spice | UP UPB DN DNB CPEN BIAS BOOST VCTRL HOLD SENSE VDD VSS |
 | Control node | circuits/bertap_ctrl.spice | VCTRL RSTC HOLD VDD VSS |
 | Supply switch | circuits/bertap_sw.spice | EN VDDL GT CLK0..CLK15 TST0..TST15 REF MID FB VDD VSS |
@@ -82,9 +84,12 @@ load at fast_hot and slow_cold, a deck not kept in the project.)
 RST must be held high for at least 50 ns after power-up. It pulls the control node to VDD, the
 shortest line delay, and lets the pump's bias and hold buffer settle (BIAS is CPEN or RST); the
 loop then locks within the lock-time row below. EN high runs the ring, EN low stops it and holds
-the loop: ARM falls first and holds the phase detector in reset, CPEN falls two long-channel gate
-delays later, so a comparison in flight ends on a running pump, though one that a REF edge starts
-just before ARM falls is cut short by ARM (listed, `gating_wake`), the pump's steering switches go
+the loop. The lock control's done flag clears first, 0.40 ns after EN at slow_cold, and ARM falls
+on the next MID edge, half a period clear of any comparison, so no comparison is cut short; EN
+reaches the ring's NAND through two long-channel inverters (1.24 ns at typical, 1.90 ns at
+slow_cold, 0.95 ns at fast_hot in the `lockctl` bench), so a MID edge always follows that clear,
+and where none comes (a ring already stopped) GT clears ARM. With the phase detector in reset,
+CPEN falls two long-channel gate delays later, the pump's steering switches go
 back to HOLD two gates after CPEN falls, its bias is cut four gates
 later with every mirror gate bus holding its value, and at wake the switches wait on HOLD until
 the bias has settled.
@@ -143,8 +148,8 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0021 | typical, in CI | met; other corners listed |
 | arming_function (project row) | 16 phases | 16 | typical, in CI | met; other corners listed |
 | arming_lock_time (project row) | 200 ns | 127.8 ns | typical, in CI | met; other corners listed |
-| gating_wake (project row) | 12% of T/16 | 16.24% | slow_cold, EN 0.40 ns before REF | unmet |
-| gating_step (project row) | 0.5 mV | 1.03 mV | slow_cold, EN 0.40 ns before REF | unmet |
+| gating_wake (project row) | 12% of T/16 | 5.73% | slow_cold, EN 0.36 ns before REF | met |
+| gating_step (project row) | 0.5 mV | 0.33 mV | slow_cold, EN 0.38 ns before REF | met |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
@@ -179,17 +184,17 @@ would add about 430 CPU minutes (listed). Before the trip waited for the detecto
 from 1.6 to 1.85 periods locked at 2.005 periods at typical with one phase in its slot (Design
 failures, Phase detector and lock control).
 
-`signoff/gating.toml` gates the locked core with EN falling 0.30 to 0.60 ns before a REF edge, in
-20 ps steps, and judges each of the sixteen gatings on the wake after 5 us (`gating_wake`, the
-wake row's 12% of T/16 from 20 ns) and on the step that gating leaves on VCTRL (`gating_step`,
-the gating step's 0.5 mV). Each half of the sweep locks once from a cold start, aims every EN fall
-at a REF edge extrapolated from the locked run, and fails where a run misses its lead by more than
-15 ps. CI judges slow_cold, where ARM falls 0.62 ns after EN, and `make gating-corners` runs the
-other corners. At slow_cold the gatings with EN 0.38 to 0.44 ns before REF fail: a REF edge that
-reaches the phase detector just before ARM starts a comparison that ARM's reset cuts short, the
-pump loses unequal shares of it, and VCTRL steps by -0.18 to -1.03 mV where it steps by 0.22 to
-0.32 mV at every other lead. The wake then reads 8.43% to 16.24% against 5.21% to 5.62%
-(`signoff sim` of the sweep at slow_cold, schematic, listed).
+`signoff/gating.toml` gates the locked core with EN falling 0.30 to 0.60 ns before a REF edge,
+in 20 ps steps, and judges each of the sixteen gatings on the wake after 5 us (`gating_wake`,
+the wake row's 12% of T/16 from 20 ns) and on the step that gating leaves on VCTRL
+(`gating_step`, the gating step's 0.5 mV). Each half of the sweep locks once from a cold start,
+aims every EN fall at a REF edge extrapolated from the locked run, and fails where a run misses
+its lead by more than 15 ps. CI judges slow_cold, where the lock control is slowest, and `make
+gating-corners` runs the other corners. ARM falls on a MID edge at every lead, so each
+comparison ends whole: VCTRL steps by 0.23 to 0.33 mV and the wake reads 4.91% to 5.73% at
+slow_cold, 0.15 to 0.18 mV and 3.50% to 3.90% at typical, and -0.31 to -0.22 mV and 2.37% to
+2.76% at fast_hot (`signoff sim` of the sweep at each corner, schematic). The sweep has not yet
+run at slow and fast on this tree (listed).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
@@ -353,7 +358,7 @@ rerun.
 | `stage-table` | line delay against VCTRL, five corners | at 1.6 V: 0.79 to 1.55 ns; the lock points lie between 0.80 and 0.95 V |
 | `mismatch-table` | each device group's share of the spacing sigma, typical (b156e74) | 2.21% of T/16 in spacings 0 to 14 and 2.46% in spacing 15 from the line, below |
 | `comparison` | each device's share of the loop's static offset, typical (0f3b717) | 6.8 ps, 5.46% of T/16, in spacing 15, below |
-| `gated-current` | each block's supply current 5 us after gating, fast_hot (this tree) | 12.37 uA in all, 0.008 uA of it in the switched line, below |
+| `gated-current` | each block's supply current 5 us after gating, fast_hot (this tree) | 12.66 uA in all, 0.008 uA of it in the switched line, below |
 | `crossings` | each block's bench at the three crossings | every block works: ring 447 to 538 MHz, reset within 1.4 mV of VDD in 50 ns, hold droop at most 0.18 mV, PFD monotonic to 5 ps, lock control arms after four REF edges; pump up and down currents part by 5.4% at ff, 1.98 V, -40 C with high passives |
 
 ### Longest gated interval
@@ -434,28 +439,29 @@ at fast_hot and gates the locked core at 150 ns. A second transient with a 5 ns 
 the node voltages at 170 ns, as in the loop bench, so no latch is left to a failed operating point,
 and each supply's current is the mean from 3.98 to 4.98 us after gating, the loop bench's window.
 The supply switch has a supply of its own, and a 0 V source between its header and the line reads
-the line's current, which is the header's leakage. The table is from `make gated-current` on this
+the line's current, which is the header's leakage; the gating sequence's block shares the lock
+control's supply. The table is from `make gated-current` on this
 tree (schematic, fast_hot).
 
 | Block | Gated current (uA) | Share |
 |---|---|---|
-| Ring | 4.214 | 34.1% |
-| Isolation buffer | 0.682 | 5.5% |
+| Ring | 4.214 | 33.3% |
+| Isolation buffer | 0.682 | 5.4% |
 | Delay line and tap drivers, through the header | 0.008 | 0.1% |
 | Supply switch's gate driver and clamps | -0.003 | -0.0% |
-| Phase detector | 3.518 | 28.4% |
-| Lock control | 2.279 | 18.4% |
-| Charge pump and hold buffer | 1.445 | 11.7% |
+| Phase detector | 3.518 | 27.8% |
+| Lock control and gating sequence | 2.576 | 20.3% |
+| Charge pump and hold buffer | 1.445 | 11.4% |
 | Control node | 0.223 | 1.8% |
-| Total | 12.37 | |
+| Total | 12.66 | |
 
 - Before the switch the line and its tap drivers drew 16.1 uA and the lock control 9.9 uA of
   35.1 uA (Design failures, Gated current). The header, a 300/0.25 um pfet, now lets 0.008 uA
   into the line, whose rail has drooped toward VSS by the end of the window; the switch's own
   supply reads slightly negative there, as the rail's decoupling still discharges into the line.
 - The lock control's logic cells have 0.2 um pfets; its fast path (the REF count's last flop,
-  the ARM flop, REF's clock buffer and the gating path) keeps 0.15 um and carries most of its
-  2.28 uA.
+  the ARM flop, REF's clock buffer and the gating path) and the gating sequence's clears keep
+  0.15 um and carry most of their 2.58 uA.
 - The ring, the phase detector, the pump and the isolation buffer still use 0.15 um pfets on VDD
   and now carry nearly all of the total, against the aim of 5 uA (listed).
 
