@@ -1,5 +1,5 @@
 * GATING SEQUENCE
-* Sets the order in which the loop stops when EN falls. The done flag clears first, 0.40 ns after
+* Sets the order in which the loop stops when EN falls. The done flag clears first, 0.31 ns after
 * EN at slow_cold. ARM then falls on the next MID edge, half a period clear of any comparison, so
 * every comparison ends whole. EN reaches the ring's gating NAND only after done has cleared, so at
 * least one MID edge always follows that clear: the ring's last REF edge, and any short edge that

@@ -84,10 +84,11 @@ FB falling, leaves it 3.62 ns after EN in the loop bench's locked run.)
 RST must be held high for at least 50 ns after power-up. It pulls the control node to VDD, the
 shortest line delay, and lets the pump's bias and hold buffer settle (BIAS is CPEN or RST); the
 loop then locks within the lock-time row below. EN high runs the ring, EN low stops it and holds
-the loop. The lock control's done flag clears first, 0.40 ns after EN at slow_cold, and ARM falls
+the loop. The lock control's done flag clears first, 0.31 ns after EN at slow_cold, and ARM falls
 on the next MID edge, half a period clear of any comparison, so no comparison is cut short; EN
-reaches the ring's NAND through two long-channel inverters (1.24 ns at typical, 1.90 ns at
-slow_cold, 0.95 ns at fast_hot in the `lockctl` bench), so a MID edge always follows that clear,
+reaches the ring's NAND through two long-channel inverters (1.81 ns at slow_cold, and done's
+clear above, in a 20 ns copy of the gating sweep's run; 1.24 ns at typical and 0.95 ns at
+fast_hot in the `lockctl` bench), so a MID edge always follows that clear,
 and where none comes (a ring already stopped) GT clears ARM. With the phase detector in reset,
 CPEN falls two long-channel gate delays later, the pump's steering switches go
 back to HOLD two gates after CPEN falls, its bias is cut four gates
@@ -116,53 +117,53 @@ starts by itself. Each is the worst over the row's corners: typical (tt, 1.80 V,
 | ring_freq_typ | 475 to 525 MHz | 506.6 MHz | typical | met |
 | ring_freq | 300 to 800 MHz | 354.5 to 690.4 MHz | slow_cold | met |
 | function_typ, function | 16 phases | 16 | every corner | met |
-| spacing | 12% of T/16 | 6.45% | fast | met |
-| half_period | 10 ps | 4.28 ps | slow_cold | met |
-| lock_time | 200 ns | 86.1 ns (39.0 at fast) | slow | met |
+| spacing | 12% of T/16 | 6.41% | fast | met |
+| half_period | 10 ps | 5.26 ps | slow_cold | met |
+| lock_time | 200 ns | 82.2 ns (39.6 at fast) | slow | met |
 | no_harmonic | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
-| loop_ripple | 5 ps | 2.18 ps | slow_cold | met |
-| power_typ | 4 mW | 3.839 mW | typical | met |
+| loop_ripple | 5 ps | 3.92 ps | slow_cold | met |
+| power_typ | 4 mW | 3.834 mW | typical | met |
 | cp_amp_phase_margin | 60 deg | 67.3 deg | fast | met |
-| wake | 12% of T/16 | 6.63% (4.07% at typical) | fast | met |
-| gated_current | 15 uA | 12.4 uA | fast_hot | met |
-| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.28% to 2.84% | typical, 20 samples | met |
-| mismatch_spacing_15 | sigma 3% of T/16 | 5.00% | typical, 20 samples | unmet |
+| wake | 12% of T/16 | 6.52% (3.76% at typical) | fast | met |
+| gated_current | 15 uA | 12.7 uA | fast_hot | met |
+| mismatch_spacing_00 to _14 | sigma 3% of T/16 | 1.32% to 2.76% | typical, 20 samples | met |
+| mismatch_spacing_15 | sigma 3% of T/16 | 5.05% | typical, 20 samples | unmet |
 | line_min (project row) | 0.8 periods | 0.635 | fast_hot | met |
 | pump_direction (project row) | at least 5 fC | 5.86 fC (8.18 at typical) | slow | met |
-| gate_step (project row) | 0.5 mV | 0.28 mV | slow_cold | met |
-| wake_step (project row) | 0.5 mV | 0.42 mV | fast_hot | met |
-| hold_offset (project row) | 2 mV | 0.81 mV | slow_cold | met |
-| relock_time (project row) | 200 ns | 182.6 ns (130.8 at typical) | slow_cold | met |
+| gate_step (project row) | 0.5 mV | 0.38 mV | slow_cold | met |
+| wake_step (project row) | 0.5 mV | 0.41 mV | slow_cold | met |
+| hold_offset (project row) | 2 mV | 0.82 mV | slow_cold | met |
+| relock_time (project row) | 200 ns | 184.3 ns (131.9 at typical) | slow_cold | met |
 | relock_function (project row) | 16 phases | 16 | typical, slow_cold | met |
-| spacing_stretch | 6% | 6.45% | fast | stretch, missed |
-| duty_stretch | 47% to 53% | 51.28% to 52.81% | slow | stretch, met |
+| spacing_stretch | 6% | 6.41% | fast | stretch, missed |
+| duty_stretch | 47% to 53% | 51.26% to 52.78% | slow | stretch, met |
 | model_ring_freq | 3% | 1.07% to 1.64% (model against transistors) | typical | met |
 | model_ring_freq_typ (project row) | 475 to 525 MHz | 514.9 MHz (model) | typical | met |
 | powerup_function, powerup_slow_function (project rows) | 16 phases | 16 | every corner, both ramps | met |
-| powerup_lock_time (project row) | 200 ns | 84.0 ns (38.2 at fast) | slow | met |
+| powerup_lock_time (project row) | 200 ns | 82.2 ns (40.1 at fast) | slow | met |
 | powerup_no_harmonic (project row) | 0.98 to 1.02 periods | 0.999 to 1.005 | fast | met |
-| powerup_spacing (project row) | 12% of T/16 | 6.26% | fast | met |
-| powerup_half_period (project row) | 10 ps | 4.98 ps | slow_cold | met |
-| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 55.3 ns, 3.57% | typical, 10 us ramp | met |
+| powerup_spacing (project row) | 12% of T/16 | 6.52% | fast | met |
+| powerup_half_period (project row) | 10 ps | 4.77 ps | slow_cold | met |
+| powerup_slow_lock_time, powerup_slow_spacing (project rows) | 200 ns, 12% of T/16 | 56.3 ns, 3.47% | typical, 10 us ramp | met |
 | bias_start (project row) | 2% | 1.60% | slow_cold, 1 ns ramp | met |
 | arming_no_harmonic (project row) | 0.98 to 1.02 periods | 1.0021 | typical, in CI | met; other corners listed |
 | arming_function (project row) | 16 phases | 16 | typical, in CI | met; other corners listed |
-| arming_lock_time (project row) | 200 ns | 127.8 ns | typical, in CI | met; other corners listed |
+| arming_lock_time (project row) | 200 ns | 128.8 ns | typical, in CI | met; other corners listed |
 | gating_wake (project row) | 12% of T/16 | 5.73% | slow_cold, EN 0.36 ns before REF | met |
 | gating_step (project row) | 0.5 mV | 0.33 mV | slow_cold, EN 0.38 ns before REF | met |
 | logic_*, flow_* | | not built yet | | pending |
 
 At the crossings (`signoff/crossings.toml`) the ring runs at 447 to 537 MHz and the shortest
 line is 0.47 to 0.74 periods. At ss, 1.62 V, -40 C with low passives the loop locks at 1.004
-periods with all 16 phases in their slots; the spacing (5.13%), half-period (3.88 ps), wake
-(5.20%) and HOLD offset (0.88 mV) rows are met there, and the gating and wake steps (0.74 and
-0.79 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
+periods with all 16 phases in their slots; the spacing (5.25%), half-period (4.37 ps), wake
+(5.88%) and HOLD offset (0.86 mV) rows are met there, and the gating and wake steps (0.72 and
+0.71 mV against 0.5 mV) are not (listed). Both planted faults (the pump's UP and DN swapped in its port list, a ring
 resistor length slip) are caught, and so is the layout's (an upper VCTRL strap that misses S0's first
 starving gate), which fails the line's LVS in signoff/dline.toml.
 
 `signoff/powerup.toml` powers the core up from 0 V as a chip is. The supply ramps in 1 ns (five
 corners) or 10 us (typical), RST stays high for 50 ns after it, EN rises as the supply arrives, and
-no node starts from an initial condition. The core locks 38.2 to 84.0 ns after RST falls with all
+no node starts from an initial condition. The core locks 40.1 to 82.2 ns after RST falls with all
 sixteen phases in their slots, and its locked figures are close to those of the loop bench, which
 starts from an operating point at full supply. Its `cp_start` bench starts the pump's bias alone
 through both ramps at every corner. Before the bias had a start-up path, it stayed at zero
@@ -175,7 +176,7 @@ delay, the phases and the lock time from EN rising (`arming_sweep`). Each corner
 for a starting delay is a quadratic in its logarithm, fitted by `make arming-table` to the line
 delay that the whole core reads with VCTRL held in steps by an ideal source (`line_hold`); it
 misses that table by at most 0.0075 periods. Every wake of the sweep trips the recovery and
-relocks from a cold start, in about the same time from every starting delay at a corner: 127.8 ns
+relocks from a cold start, in about the same time from every starting delay at a corner: 128.8 ns
 at typical (sign-off run), 169.2 ns at slow, 168.6 ns at slow_cold, 89.6 to 91.1 ns at fast and
 156.4 ns at fast_hot (`signoff sim` of the sweep at each of those corners on f66bf01), with all
 sixteen phases in their slots (schematic). CI judges the rows at typical only, for its time: a
@@ -235,8 +236,8 @@ Every unmet row is in signoff/pending with its cause, as are the parts not built
 line's return into the core, the model's long records, the test logic with its flow, the
 datasheet and the logic's planted fault.
 
-The typical figures that the rows do not judge: lock in 56.2 ns, spacing error 3.50%, half-period
-error 2.68 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.40 mV from VCTRL, and the control
+The typical figures that the rows do not judge: lock in 57.2 ns, spacing error 3.54%, half-period
+error 2.66 ps, duty cycle 52.0%, gated current 0.80 uA, HOLD 0.40 mV from VCTRL, and the control
 voltage held within 0.16 mV over the 5 us gated interval. Each block's share of the power is under
 Review runs.
 
@@ -272,7 +273,7 @@ model's ring with the transistor ring of the `ring` deck at the same corner.
 The figures are from the `model` bench in the sign-off run of this tree (model, with parameters
 from the schematic). The model's ring runs about 1.5% fast at every corner, because each stage is
 measured once with an edge shaped by one driving stage. The model locks sooner than the
-transistors (56.2 ns at typical, 86.1 ns at slow), since its pump steps VCTRL by the whole charge
+transistors (57.2 ns at typical, 82.2 ns at slow), since its pump steps VCTRL by the whole charge
 of each comparison at once and its bias needs no settling; only its ring frequency is judged. The
 ring resistor slip of the planted faults moves the model's ring too and fails
 `model_ring_freq_typ`.
@@ -504,8 +505,9 @@ of 22b0999, whose five configurations each started as many runs as there are cor
 machine's 24 GB and the kernel killed its loop runs. On a clean clone of 235e26d with an empty
 HOME CI took 77.3 minutes of wall time and 513.7 CPU minutes on 8 cores, with bertap and crossings
 at SIGNOFF OPEN, dline, powerup and arming at SIGNOFF PASS and all four planted faults caught.
-The clean-clone run of b9afd8b, which adds the gating configuration (its two halves side by side)
-to a lock control that takes ARM low on MID, took 71.7 minutes and 492.8 CPU minutes. The
+The clean-clone run of 47870b4, with the gating configuration (its two halves side by side) and
+the lock control that takes ARM low on MID, took 62.9 minutes and 456.7 CPU minutes, with
+bertap and crossings at SIGNOFF OPEN and the other four configurations at SIGNOFF PASS. The
 clean-clone run of 8b211f3 took 56.4 minutes and 363.3 CPU minutes with the benches of 235e26d; on this
 host a 40 ns copy of a wake with the same Newton iterations took 94.6 and 116.4 s alone minutes
 apart after the run, so CPU minutes here move by a fifth or more from one run to the next. In

@@ -51,7 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix. Open on
   - ARM on the first MID edge after EN, half a period clear of any comparison, and cleared by GT where none comes: every comparison ended whole, but where EN fell 0.93 ns after a REF edge the done flag cleared 0.51 ns after EN, 70 ps after that edge's MID edge, and the ring sent no further REF edge. The next FB edge found the detector armed, DN stayed high until GT cleared ARM 8.35 ns after EN, and VCTRL fell 63 mV.
   - As above with ARM's input taken from done and EN through a NOR, 0.21 ns after EN, and EN delayed into the ring: safe in the same copies, but it put a gate between done and ARM, which must settle within half the shortest line at a cold start.
   - ARM on MID, done with a clear of its own (0.40 ns after EN at slow_cold), EN into the ring through a 0.42/0.45 um and a 2/1 um inverter, GT clearing ARM where no MID edge follows EN (c33e69f, with its records in b9afd8b). The sweep read 0.28 to 0.37 mV and 5.11% to 5.70% at slow_cold, 0.16 to 0.18 mV at typical, 0.10 to 0.12 mV at slow and -0.28 to -0.22 mV at fast_hot. In the clean-clone CI of b9afd8b `mismatch_spacing_13` read 3.27% against 3% (2.84% at most for spacings 0 to 14 before, 20 samples at typical) and spacing 15 4.57%: the new gates sat inside the lock control and the ring, so every device after them in the flattened netlist drew other mismatch values and the 20 samples were another 20. Not landed.
-  - Kept: the same circuit, with its added devices in a block of their own (bertap_gate) that the top cell instances after all others, so every other device keeps its mismatch draw. Two samples of the mismatch run on both trees agreed within 0.4% of T/16 per spacing (the sixteen tap load capacitors, after the core in the bench, draw anew). The 20-sample run read 1.31% to 2.76% in spacings 0 to 14 against 1.28% to 2.84% before, and 5.01% in spacing 15 against 5.00% (`signoff sim` of `mismatch` at typical, schematic). EN falling at 27 phases 100 ps apart, 0.10 to 2.70 ns before a REF edge (the ring period is 2.83 ns), and at nine more 10 ps apart where the NAND stretches the ring's last edge, gave gating steps of 0.19 to 0.32 mV at slow_cold, with ARM falling 394 to 397 ps after a MID edge each time and every UP and DN pulse after EN a whole one of 228 to 231 and 216 to 218 ps (20 ns copies of the sweep's gating run, schematic). Against the copy with EN into the ring but the supply switch's earlier hold-off, the ring's last edge (FB falling) left the line 3.62 ns after EN at fast_hot, past GT's rise at 3.55 ns, so the switch's hold-off resistor went from 30 to 40 um: GT now rises 4.1 ns (fast_hot) to 8.6 ns (slow_cold) after EN (the switch alone on a 2 kOhm load, a deck not kept in the project). The sweep reads 0.23 to 0.33 mV and 4.91% to 5.73% at slow_cold (`signoff sim`, schematic). The gating NAND can only hold back a falling edge of its output, which is a rising REF edge at the line, so gating never makes an early REF edge.
+  - Kept: the same circuit, with its added devices in a block of their own (bertap_gate) that the top cell instances after all others, so every other device keeps its mismatch draw. Done's clear has its own EN gate there and falls 0.31 ns after EN at slow_cold, ENR 1.81 ns (a 20 ns copy of the sweep's gating run). Two samples of the mismatch run on both trees agreed within 0.4% of T/16 per spacing (the sixteen tap load capacitors, after the core in the bench, draw anew). The 20-sample run read 1.31% to 2.76% in spacings 0 to 14 against 1.28% to 2.84% before, and 5.01% in spacing 15 against 5.00% (`signoff sim` of `mismatch` at typical, schematic); the clean-clone CI of 47870b4 read 1.32% to 2.76% and 5.05%. EN falling at 27 phases 100 ps apart, 0.10 to 2.70 ns before a REF edge (the ring period is 2.83 ns), and at nine more 10 ps apart where the NAND stretches the ring's last edge, gave gating steps of 0.19 to 0.32 mV at slow_cold, with ARM falling 394 to 397 ps after a MID edge each time and every UP and DN pulse after EN a whole one of 228 to 231 and 216 to 218 ps (20 ns copies of the sweep's gating run, schematic). Against the copy with EN into the ring but the supply switch's earlier hold-off, the ring's last edge (FB falling) left the line 3.62 ns after EN at fast_hot, past GT's rise at 3.55 ns, so the switch's hold-off resistor went from 30 to 40 um: GT now rises 4.1 ns (fast_hot) to 8.6 ns (slow_cold) after EN (the switch alone on a 2 kOhm load, a deck not kept in the project). The sweep reads 0.23 to 0.33 mV and 4.91% to 5.73% at slow_cold (`signoff sim`, schematic). The gating NAND can only hold back a falling edge of its output, which is a rising REF edge at the line, so gating never makes an early REF edge.
 
 ## Charge pump and control node
 
