@@ -193,9 +193,9 @@ aims every EN fall at a REF edge extrapolated from the locked run, and fails whe
 its lead by more than 15 ps. CI judges slow_cold, where the lock control is slowest, and `make
 gating-corners` runs the other corners. ARM falls on a MID edge at every lead, so each
 comparison ends whole: VCTRL steps by 0.23 to 0.33 mV and the wake reads 4.91% to 5.73% at
-slow_cold, 0.15 to 0.18 mV and 3.50% to 3.90% at typical, and -0.31 to -0.22 mV and 2.37% to
-2.76% at fast_hot (`signoff sim` of the sweep at each corner, schematic). The sweep has not yet
-run at slow and fast on this tree (listed).
+slow_cold, 0.15 to 0.18 mV and 3.50% to 3.90% at typical, 0.10 to 0.12 mV and 4.02% to 4.57% at
+slow, -0.31 to -0.22 mV and 2.37% to 2.76% at fast_hot, and 0.12 to 0.17 mV and 6.42% to 6.92%
+at fast (`signoff sim` of the sweep at each corner, schematic).
 
 The relock rows are judged at typical, the rated corner, and at slow_cold, the slowest ring, to
 bound CI time. `make wake-from-zero` also runs slow, where the cold start after the recovery is
