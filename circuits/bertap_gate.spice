@@ -2,8 +2,9 @@
 * Sets the order in which the loop stops when EN falls. The done flag clears first, 0.31 ns after
 * EN at slow_cold. ARM then falls on the next MID edge, half a period clear of any comparison, so
 * every comparison ends whole. EN reaches the ring's gating NAND only after done has cleared, so at
-* least one MID edge always follows that clear: the ring's last REF edge, and any short edge that
-* the gating NAND makes, meet a detector already held in reset. Where no MID edge follows EN (the
+* least one MID edge always follows that clear, and the FB edge of the ring's last REF edge meets a
+* detector already held in reset. The NAND can only hold back a falling edge of its output, a
+* rising REF edge, so gating never makes an early REF edge. Where no MID edge follows EN (the
 * ring already stopped, or a lost lock), GT, high once EN has been low for 4.1 to 8.6 ns, clears
 * ARM. RST and the lost-lock recovery clear both at once.
 * The top cell instances this block after all others.

@@ -86,10 +86,10 @@ shortest line delay, and lets the pump's bias and hold buffer settle (BIAS is CP
 loop then locks within the lock-time row below. EN high runs the ring, EN low stops it and holds
 the loop. The lock control's done flag clears first, 0.31 ns after EN at slow_cold, and ARM falls
 on the next MID edge, half a period clear of any comparison, so no comparison is cut short; EN
-reaches the ring's NAND through two long-channel inverters (1.81 ns at slow_cold, and done's
-clear above, in a 20 ns copy of the gating sweep's run; 1.24 ns at typical and 0.95 ns at
-fast_hot in the `lockctl` bench), so a MID edge always follows that clear,
-and where none comes (a ring already stopped) GT clears ARM. With the phase detector in reset,
+reaches the ring's NAND through two long-channel inverters (1.81 ns at slow_cold in the 20 ns
+copy of the gating sweep's run that gave done's 0.31 ns; 1.24 ns at typical and 0.95 ns at
+fast_hot in the `lockctl` bench), so a MID edge always follows that clear, and where none comes
+(a ring already stopped) GT clears ARM. With the phase detector in reset,
 CPEN falls two long-channel gate delays later, the pump's steering switches go
 back to HOLD two gates after CPEN falls, its bias is cut four gates
 later with every mirror gate bus holding its value, and at wake the switches wait on HOLD until
